@@ -1,0 +1,1 @@
+"""Cell generator: schematic reading, placement, routing, drawing and LEF."""
