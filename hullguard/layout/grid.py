@@ -59,12 +59,15 @@ def build_grid(placement, template, supplies=()):
         for count_p in range(need_p, len(downward) + 1):
             if count_n and count_p and downward[count_p - 1] - upward[count_n - 1] < pitch:
                 continue
-            if best is None or count_n + count_p > sum(best):
-                best = (count_n, count_p)
+            chosen = upward[:count_n] + downward[:count_p]
+            gate_room = sum(1 for y in chosen if n_top + template.gate_window <= y <= p_bottom - template.gate_window)
+            key = (count_n + count_p, gate_room)
+            if best is None or key > best[0]:
+                best = (key, (count_n, count_p))
     if best is None:
         raise GridError(f"{placement.cell}: the two rows leave no room for routing tracks")
-    n_tracks = upward[:best[0]]
-    p_tracks = downward[:best[1]]
+    n_tracks = upward[:best[1][0]]
+    p_tracks = downward[:best[1][1]]
     tracks = sorted(n_tracks + p_tracks)
     rows = {"n": [y for y in n_tracks if y + reach <= n_top], "p": [y for y in p_tracks if y - reach >= p_bottom]}
     middle = [y for y in tracks if n_top < y < p_bottom]

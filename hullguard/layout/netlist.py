@@ -86,7 +86,10 @@ def read_schematic(path, name):
         if head == ".ends":
             break
         if head.startswith("x"):
-            devices.append(_device(words, path, number))
+            device = _device(words, path, number)
+            if any(other.name == device.name for other in devices):
+                raise NetlistError(f"{path}:{number}: device {device.name} is named twice")
+            devices.append(device)
             continue
         raise NetlistError(f"{path}:{number}: cannot read '{text.strip()}'")
     else:

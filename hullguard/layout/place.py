@@ -277,6 +277,7 @@ def _solver(seed, limit):
 def place(cell, template, d_min=2000, limit=STEP_TIME, seed=SEED, cuts=(), pairs=None):
     devices = fingers(cell, template)
     pairs = cell.pairs if pairs is None else pairs
+    d_min = int(round(d_min))
     started = time.process_time()
 
     first = Model(devices, template, pairs, d_min, cuts)

@@ -1,0 +1,7 @@
+name = "hg_case_pins"
+
+[pins]
+Z = "output"
+A = "input"
+VDD = "power"
+VSS = "ground"

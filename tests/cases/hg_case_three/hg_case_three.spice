@@ -1,0 +1,5 @@
+* XN0 has lost its source and bulk
+.subckt hg_case_three Y A VDD VSS
+XP0 Y A VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+XN0 Y A sg13_lv_nmos w=0.42u l=0.13u
+.ends

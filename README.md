@@ -1,0 +1,34 @@
+# hullguard
+
+hullguard is a library of upset-hardened latches, delay cells and hold-fix cells for the IHP SG13G2 process. The cells share the row template of sg13g2_stdcell, so they abut the kit's cells and place in the same rows. Every layout is generated from its schematic: transistors are placed with OR-Tools CP-SAT, the wiring is found with z3 and the cell is drawn with klayout.db.
+
+## Use
+
+    make test     # unit tests
+    make          # every cell and view, then the sign-off run
+
+Both commands create the virtual environment in .venv with the pinned Python packages on first use. `make cell CELL=hg_dly2_1` places, routes, draws and extracts one cell.
+
+## Tools
+
+The kit is found through PDK_ROOT (default /opt/pdk), and every simulation runs with PDK=ihp-sg13g2. The build needs Python 3.11, ngspice, Magic, netgen and KLayout, and the sign-off command `signoff`, which runs the kit's DRC and LVS, the abutment, LEF and model checks and the project's benches. Its last line is the verdict. Only a last line of SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason.
+
+## Cells
+
+| cell | function | sites | area (um2) | nearest kit cell |
+|---|---|---|---|---|
+| hg_dly2_1 | delay buffer, two delay units | 9 | 16.33 | sg13g2_dlygate4sd3_1 (16.33 um2) |
+
+The other cells of the plan are listed in signoff/pending until they are built.
+
+## Layout
+
+| path | contents |
+|---|---|
+| cells/CELL/ | schematic, cell file and Verilog behaviour |
+| tech/ | the kit reader and the rule table it generates |
+| hullguard/layout/ | schematic reading, placement, routing, drawing and LEF |
+| lef/, verilog/ | committed views, rebuilt and compared by `signoff run` |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/, report/ | documents and short results of the latest run |
+| tests/ | unit tests, cases/ and fixtures/ |
