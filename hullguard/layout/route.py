@@ -3,9 +3,9 @@ from dataclasses import dataclass, field
 
 import z3
 
-# hg_dly2_1 routes with Metal2 at about 4e6 (see doc/generator.rst); the limit
-# leaves room for cells of some 40 devices
-RESOURCE_LIMIT = 100_000_000
+# measured on hg_dly2_1's first placement: Metal1 alone needs 6.2e6 and
+# Metal1 with Metal2 9.3e5; the limit leaves room for larger cells
+RESOURCE_LIMIT = 50_000_000
 
 
 class RouteError(Exception):
