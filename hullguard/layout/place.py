@@ -407,7 +407,6 @@ def to_json(placement, template):
         "sites": placement.sites,
         "width_um": round(placement.sites * template.site / 1000, 3),
         "area_um2": round(placement.sites * template.site * template.height / 1e6, 4),
-        "content_um": round(placement.width / 1000, 3),
         "bound_sites": placement.bound,
         "gap_sites": placement.gap,
         "status": placement.status,

@@ -71,6 +71,21 @@ meas tran cross_last when v({node})=0.6 cross=4
 .end
 """
 
+RESTORE = """* restoring current of the gate inverter
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+vdd vdd 0 1.2
+vgate gate 0 0
+vnode node 0 0
+xp node gate vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1
+.op
+.control
+run
+print abs(i(vnode))
+.endc
+.end
+"""
+
 SHARED = "vtie1 gate2 gate1 0\nvtie2 gate_b2 gate_b1 0"
 SEPARATE = "xg3 gate_b2 gate vdd 0 inv\nxg4 gate2 gate_b2 vdd 0 inv"
 
@@ -137,7 +152,7 @@ def strike_search(stored, separate, node):
     if upset(0.0):
         return "upset at 0 fC"
     if not upset(200.0):
-        return "recovers at 200 fC"
+        return "recovers at 200 fC, not searched"
     low, high = 0.1, 200.0
     for _ in range(10):
         middle = (low * high) ** 0.5
@@ -145,15 +160,26 @@ def strike_search(stored, separate, node):
             high = middle
         else:
             low = middle
-    return f"{high:.1f} fC"
+    return f"critical charge {high:.1f} fC"
+
+
+def restoring_current():
+    path = RUN_DIR / "restore.cir"
+    path.write_text(RESTORE)
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=RUN_DIR, env=environment,
+                            capture_output=True, text=True)
+    found = re.search(r"abs\(i\(vnode\)\)\s+=\s+(\S+)", result.stdout)
+    return float(found.group(1)) if found else float("nan")
 
 
 def run_strike():
+    print(f"gate inverter pmos 0.84 um, node at 0 V: {restoring_current() * 1e3:.3f} mA", flush=True)
     for separate in (False, True):
         for node in ("gate_b1", "gate1"):
             for stored in (1, 0):
                 label = f"{'separate' if separate else 'shared'} buffers, {node}, stored {stored}"
-                print(f"{label}: critical charge {strike_search(stored, separate, node)}", flush=True)
+                print(f"{label}: {strike_search(stored, separate, node)}", flush=True)
 
     values = simulate("window_shared", node="gate_b1", charge=100.0)
     print(f"shared buffers, gate_b1, 100 fC: below 0.6 V from {values['cross_first'] * 1e9:.3f} ns"
@@ -176,7 +202,7 @@ def least_write_width(corner, vdd, temp, stored):
 
     first = writes(2000)
     if first is None:
-        return f"first write of {stored} failed"
+        return f"cannot write {stored} at all"
     if not first:
         return "no write within 2000 ps"
     low, high = 5.0, 2000.0
