@@ -1,0 +1,453 @@
+Design review
+=============
+
+The plan of the library went through a design review before any design work
+started. Three reviewers who had no part in writing it were given the
+requirements and the plan and nothing else. One looked at ordinary operation,
+one at limits, errors and mode changes, and one at the run-time budget. They
+worked concrete cases and used short ngspice, CP-SAT, z3 and ``signoff`` probes
+where a number was needed. Each of the thirteen findings below led to a change
+of the plan. Finding 13 came from a probe made after the review.
+
+The last column names the test or run that covers each finding in the
+repository as it stands. At present the repository holds the rule table reader
+(``tech/read_kit.py``), the layout generator ``hullguard.layout`` with CP-SAT
+placement and z3 routing, and hg_dly2_1 taken through ``signoff run`` in CI.
+No other cell, bench or study is built.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Pending rows keyed with the configuration's name and ``build:``
+       (``hullguard:build:ITEM``) stopped every ``signoff run`` with a
+       configuration error, because such a key must name one of the
+       configuration's checks. CI could not pass until release 2 was done.
+     - high
+     - Rows for unbuilt items are keyed ``build:ITEM`` (for example
+       ``build:hg_dly4_1``). Every reason has three words or more.
+     - Every CI run of ``signoff run``, which reads signoff/pending.
+   * - 2
+     - A single ``spacing`` command bench for both hardened latches produced no
+       figures, since ``signoff`` needs a ``cell`` key per bench and a command
+       that reads $SIGNOFF_NETLIST. Every spacing and claim row would have
+       failed, and the d_min fault with them.
+     - high
+     - One bench per hardened latch (spacing_hg_dice_1, spacing_hg_lihl_1)
+       with its ``cell`` key. The bench reads $SIGNOFF_NETLIST and exits
+       non-zero when a node label in the GDS is not a net of that netlist.
+     - Not built yet. The spacing benches and their missing-label unit test
+       come with the spacing issue.
+   * - 3
+     - The MP3 fault was judged on lihl_pair, which moves by only 3 to 4 % when
+       MP3 is removed (X0-X3 at tt, 9.88 to 9.46 fC). No sizing that passes
+       the clean latch would fail the faulty one. MP3 mainly sets the X0-X2
+       charge with a stored 1 and the X1-X3 charge with a stored 0.
+     - high
+     - lihl_pair is printed and does not gate. Guarantee rows are written
+       after sizing for every pair and stored value, at the lowest corner
+       value less 5 %. The MP3 fault is judged on the X0-X2 and X1-X3
+       guarantee rows and is listed as a miss if none of them fails.
+     - Not built yet. The LIHL, its guarantee rows and its faults are later
+       issues.
+   * - 4
+     - The reconstructed LIHL could not be written at the trial widths. With D
+       rising, X0 and X2 stopped between 0.30 and 0.75 V against the
+       pull-down stacks of C1 and C3. No width met the old D-to-Q bound of 1.3
+       times sg13g2_dlhq_1.
+     - high
+     - The sizing sweep varies storage devices, transmission gates and the D
+       driver together and requires a write at the slow corner. D-to-Q delay
+       is reported beside the kit latch and not bounded. Wide transmission
+       gates are drawn as fingers.
+     - Not built yet. The sizing sweep comes with the LIHL study.
+   * - 5
+     - lihl_pair failed on the intact LIHL (0.87 at tt). The weakest pairs were
+       the neighbouring nodes of the latching element (about 10 fC), not X0-X2
+       and X1-X3 (about 30 fC). qref was not defined between qint (11.4 fC)
+       and qint_b (49 fC), a fourfold spread. Adding pairs to the spacing list
+       cannot change a figure measured on the netlist.
+     - high
+     - qref is the least charge over qint, qint_b and both stored values. All
+       six pairs of both latches are listed for d_min from the start. No
+       strike figure takes credit for spacing.
+     - Not built yet. The strike bench and the spacing benches are later
+       issues.
+   * - 6
+     - CI at 55 minutes on 8 cores would take about 190 minutes on a 2-core
+       machine. Characterisation needed about 810 runs per latch and corner at
+       1 to 2.4 s each, and ngspice runs two threads unless told otherwise.
+     - high
+     - The budget is kept in core-minutes (145 for release 1). Constraint
+       searches start from the neighbouring table point's bracket and take at
+       most 4 steps. Strike searches take 10 steps and stop when the top
+       charge recovers. Every copied .spiceinit sets ``num_threads=1``.
+       Release 2 starts with an issue that cuts run counts.
+     - tools/schematic_delay.py copies the kit .spiceinit with
+       ``set num_threads=1``. .ci/run prints wall time and core-minutes for
+       each stage on every run. The constraint-search limits come with the
+       characteriser, which is not built yet.
+   * - 7
+     - Requiring a placement proven optimal within the limit failed every
+       latch. With one CP-SAT worker a 22-transistor DICE model reached 19
+       sites against a bound of 7 to 10, and a small z3 routing model
+       returned unknown at a resource limit of 5e7.
+     - high
+     - The best placement found within a fixed deterministic limit is used,
+       with one worker and a fixed seed. Width, bound and gap are written to
+       build/place/CELL.json. The build fails only when the model is
+       infeasible or nothing is found. The model carries the column-count
+       bound. The z3 resource limit is set from a measured case, unknown is a
+       failure, and at most 5 placements are tried.
+     - tests/test_place.py (placement). tests/test_route.py, including a
+       routing case given a resource limit too small to finish, which must
+       fail.
+   * - 8
+     - With library-wide make targets every LIHL fault re-placed and
+       re-characterised every cell, about 107 core-minutes per fault.
+     - medium
+     - Per-cell targets (``make cell CELL=NAME``). A fault's build remakes
+       only the patched cell.
+     - The per-cell targets exist. No fault is planted yet, so the run time
+       of the faults check has not been measured.
+   * - 9
+     - Nothing checked the strike figures independently. A current amplitude
+       of Q over the fall constant alone injects 0.8 Q and still passes every
+       row, since the rows are ratios or sit at the 200 fC cap. A reference
+       search that is upset at every step returns 0.1 fC, and every pair then
+       appears to recover.
+     - medium
+     - Every search first runs Q = 0, which must recover, and the top charge.
+       The reference must be upset at 200 fC or the bench fails. A unit test
+       integrates the strike current and compares it with Q. One qref point is
+       rerun at 0.9 and 1.1 times qref.
+     - Not built yet. The strike bench and its unit tests are a later issue.
+   * - 10
+     - The first issue held the rule reader, five generator modules, the
+       configuration, CI and a DRC-clean DICE. One placement solve took 3 to
+       5 minutes and the kit's DRC 55 s per cell, which does not fit in one
+       issue. The LIHL and block steps were also too large.
+     - medium
+     - The first issue takes hg_dly2_1 alone through the generator and
+       sign-off. DICE, the LIHL study, LIHL sign-off, the block and the
+       datasheets each have their own issue.
+     - The first issue took hg_dly2_1 only.
+   * - 11
+     - The plan said the flow writes pins on datatype 16 and that they must
+       be copied to datatype 20. That convention does not hold for the IHP
+       flow, which writes pins on 8/2 and text on 8/25.
+     - low
+     - The sentence was removed from the plan.
+     - Not built yet. The routed check of ``signoff run`` comes with the
+       block.
+   * - 12
+     - A SET pulse on a latch input that ends at the closing GATE edge
+       measures hold time rather than filtering. The kit latch's hold
+       constraint spans -95 to +228 ps.
+     - low
+     - Pulse placement for the latches is settled in the SET issue, with its
+       own review.
+     - Not built yet. The SET bench is a release 2 issue.
+   * - 13
+     - A probe inverter drawn with klayout.db passed LVS, but with tie
+       contacts at its own pitch it failed abutment against kit cells (200
+       Cnt.f, 37 CntB.a1, 18 CntB.b and 30 Cnt.b violations), because
+       contacts of the two cells met across the boundary. Every kit cell has
+       one tie contact per site, between x = 0.16 and 0.32 um of the site.
+     - medium
+     - Tie contacts are placed one per site at the site centre. The position
+       is read from the kit's cells into tech/sg13g2_template.toml.
+     - The abutment check of ``signoff run`` on hg_dly2_1.
+
+Second review
+-------------
+
+Four further cases were filed by reading the plan, and nothing was simulated
+for them. Each was checked against the current design with the shortest run
+that shows it, or by arithmetic where no run serves. The outcome is one of fixed,
+already handled, not built yet, still open or wrong. None of the parts
+concerned is built yet, so each case has a pending row keyed ``build:`` and a
+rule under `Rules for parts not yet built`_.
+
+The runs for cases 1 and 2 use a schematic DICE latch with storage devices of
+0.42 um (NMOS) and 0.84 um (PMOS), transmission gates of 1.5 um and 3.0 um, a
+D driver of the kit's inv_2 size and gate inverters of the kit's latch size
+(0.84 um PMOS, 0.74 um NMOS). Its figures illustrate the cases and are not
+results for a sized hullguard cell. The LIHL was not simulated because its
+schematic is not built yet.
+
+Case 1: strike on the internal gate buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both hardened latches buffer GATE internally, and as planned one buffer drives
+TG1 and TG2. Let the latch hold a 1 (X0 to X3 at 1, 0, 1, 0) with GATE low and
+D at 0. A strike on the inverted gate node (high) or on the gate node (low)
+opens both transmission gates at once, and D writes 0 into X0 and X2 together.
+That is the pair the storage cannot restore. The strike bench only hits X0 to
+X3, so qcrit_min_fC would not see it. In the users' present register each
+stock latch has its own gate buffer and the voter masks such a strike.
+
+The run is ``python3 tests/cases/review2_dice/review2_dice.py strike`` at tt,
+1.2 V and 25 C, with the strike 2 ns after GATE falls and 1 ns after D changes.
+The search is the one planned for the strike bench (Q = 0 first, then 200 fC,
+then 10 log steps from 0.1 fC).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate buffers
+     - Struck node
+     - Stored 1
+     - Stored 0
+   * - one shared
+     - gate_b1 (inverted gate, high)
+     - 43.0 fC
+     - 54.6 fC
+   * - one shared
+     - gate1 (gate, low)
+     - 59.2 fC
+     - 76.8 fC
+   * - one per transmission gate
+     - gate_b1
+     - recovers at 200 fC
+     - recovers at 200 fC
+   * - one per transmission gate
+     - gate1
+     - recovers at 200 fC
+     - recovers at 200 fC
+
+The case estimates the open time as charge over restoring current, 100 fC over
+0.2 mA, which is 0.5 ns. The arithmetic is right, and the kit-sized PMOS
+restores 0.178 mA in the same run. The simulated window is shorter. At 100 fC
+the shared inverted gate node stayed below 0.6 V from 4.020 to 4.335 ns
+(0.32 ns) and swung to -0.93 V. The strike current decays with its own 100 ps
+constant, and the charge beyond what the buffer supplies goes into the node's
+junction rather than being replaced by the buffer, so Q/I is an upper bound.
+The shorter window is still long enough. This latch writes a 0 with an 87 ps
+GATE pulse at tt, and the kit Liberty gives sg13g2_dlhq_1 a GATE minimum pulse
+width of 0.080 ns at its smallest slew.
+
+With a buffer per transmission gate a single strike opens one gate only, and D
+is forced into X0 alone (or X2 alone) for the open time. That is a single-node
+upset held for a few hundred picoseconds, and the DICE restores it. The run
+shows recovery at 200 fC and at 1000 fC on gate_b1 for both stored values. The
+LIHL recovered from single-node strikes of 200 fC in the schematic trials, and
+its own gate-node rows will show whether it also recovers from a forced
+node.
+
+Outcome: not built yet. The case is correct, and its 0.5 ns window is an upper
+bound on a window that is still several times the write time. Pending row
+``build:gate_strike_rows``.
+
+Case 2: skewed corners in the sizing sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sizing sweep keeps, among the points that write at the slow corner, the one
+with the highest pair charge. That favours storage devices that only just yield
+to the transmission gates. Writing is a ratio between NMOS and PMOS devices, so
+a skewed corner (slow NMOS with fast PMOS, or the reverse) or device mismatch
+can stop a write that passes at ss, and the sweep runs neither.
+
+The kit's cornerMOSlv.lib has the sections mos_sf and mos_fs beside mos_tt,
+mos_ss and mos_ff, a ``_mismatch`` variant of each, and mos_tt_stat. The run is
+``python3 tests/cases/review2_dice/review2_dice.py write``, which bisects the
+least GATE-high width that writes each value, up to 2000 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD
+     - Temperature
+     - 0 over 1
+     - 1 over 0
+   * - tt
+     - 1.20 V
+     - 25 C
+     - 87 ps
+     - 223 ps
+   * - ss
+     - 1.08 V
+     - 125 C
+     - 174 ps
+     - 321 ps
+   * - ss
+     - 1.08 V
+     - -40 C
+     - 252 ps
+     - 835 ps
+   * - sf
+     - 1.08 V
+     - 125 C
+     - 165 ps
+     - 145 ps
+   * - sf
+     - 1.08 V
+     - -40 C
+     - 258 ps
+     - 204 ps
+   * - fs
+     - 1.08 V
+     - 125 C
+     - 104 ps
+     - 299 ps
+   * - fs
+     - 1.08 V
+     - -40 C
+     - not measured, a 1 cannot be written
+     - no write within 2000 ps
+
+At fs, 1.08 V and -40 C this latch cannot be written with a 1 at all, while at
+the planned check corner (ss, 125 C) it writes in 321 ps. The cold ss corner is
+also much slower than the hot one. The case is therefore correct, and it
+understates the gap, because the planned check misses cold temperature as well
+as skew.
+
+Outcome: not built yet. Pending row ``build:skew_write_check``.
+
+Case 3: one latch rank per bit in the stock register
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stock side of the register study is planned as three latches and a
+majority gate per bit. If those latches are the bit's only rank, every bit is
+transparent while GATE is high and a new input runs through the register in
+one phase. Voting plays no part in this, so the testbench leaves it out.
+
+The run is tests/cases/review2_shift/shift_tb.v with the kit's Verilog models,
+using the command in its README. The kit models carry zero path delays, so the
+testbench adds 0.18 ns after each latch output (the typ Liberty D-to-Q of
+sg13g2_dlhq_1 at its smallest slew and load). The one-rank chain of four
+sg13g2_dlhq_1 printed bit 3 rising at 45.72 ns, 0.72 ns after GATE rose, and
+read 1111 at the end of that phase. The master-slave chain, with a rank on each
+GATE phase, read 0001 at the end of the same phase and then 0010, 0100 and
+1000 at the ends of the next three.
+
+Outcome: not built yet. The race is real for the one-rank reading of the plan.
+The planned shift-and-compare testbench would fail on such a register, so the
+error would have shown up in the study rather than in a result. Pending row
+``build:study_stock_master_slave``.
+
+Case 4: hg_pdly4_1 shortens high pulses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+As planned, hg_pdly4_1 gives its rising edge the selected delay and keeps the
+base delay on its falling edge. For an input high pulse of width W the output
+is high for W minus the difference between the two delays. With a base delay
+of 0.2 ns and a selected delay of 0.8 ns, a pulse on A from 0 to 1.0 ns gives a
+rise on X at 0.8 ns and a fall at 1.2 ns, so 1.0 ns becomes 0.4 ns. A pulse of
+0.5 ns would fall at 0.7 ns, before the rise at 0.8 ns, and gives no output.
+Every high pulse narrower than the difference (0.6 ns here) is lost. In the
+circuit a pulse somewhat wider than that comes out as a runt, because the slow
+path has not finished its edge when the fast one arrives. The planned edges
+stretch low pulses instead. The plan does not name the polarity it meant to
+stretch, and the library's signals are active high, so the case's reading is
+taken.
+
+The figures above are arithmetic on the case's own numbers, and nothing was simulated.
+
+Outcome: not built yet. Pending row ``build:hg_pdly4_1_high_width``.
+
+Rules for parts not yet built
+-----------------------------
+
+Each part below must follow its rule when it is built.
+
+Hardened latches
+~~~~~~~~~~~~~~~~
+
+hg_dice_1, hg_lihl_1 and every latch built from them drive TG1 and TG2 from
+two separate gate buffer chains, each starting at the GATE pin, with no
+internal node shared between them. Every node of one chain paired with every
+node of the other is listed in the cell file as a sensitive pair, so d_min
+applies to it, and the gate nodes are labelled in the layout like X0 to X3.
+The strike bench adds a row for every internal gate node, with both stored
+values and D at the opposite value, and each must meet the 100 fC bar of the
+single-node rows. These rows skip the search when 200 fC recovers, so with two
+inverters per chain and every gate node recovering they add 16 runs per latch
+and corner. The two first
+stages raise the GATE pin capacitance, which the datasheet gives beside that of
+sg13g2_dlhq_1.
+
+Sizing sweep
+~~~~~~~~~~~~
+
+The sweep states the GATE pulse width that the Liberty files will carry. A
+point is accepted only if it writes both values with a GATE-high pulse of 0.8
+times that width at ss, sf and fs, at 1.08 V, at both -40 C and 125 C (12 runs
+per point). The chosen point is then run 100 times from the matching
+``_mismatch`` section at its worst corner, with a fixed ngspice seed, and every
+sample must write within the same pulse. After layout the same write check is
+run on the extracted latches as gating rows.
+
+Register study
+~~~~~~~~~~~~~~
+
+Each bit of the stock register has a master rank, transparent while GATE is
+low, and a slave rank, transparent while GATE is high. Each rank has three
+latches and a majority gate. The master rank uses sg13g2_dllrq_1 and the slave
+rank sg13g2_dlhrq_1, so the stock bit has the asynchronous active-low reset of
+hg_dffr_lihl_1. The shift-and-compare testbench checks that data moves one bit
+per cycle.
+
+hg_pdly4_1
+~~~~~~~~~~
+
+The falling edge takes the selected delay and the rising edge the base delay,
+so a high pulse on A grows by the difference. The code delays are measured on
+the falling edge, and the rule that they rise with the code and are at least
+one delay unit apart applies there. The select-swap fault is judged on those
+rows. The bench adds a row per code for the output high width of a 2 ns input
+pulse. The width must match 2 ns plus the code's falling delay minus its rising
+delay within 5 %. After the change a low pulse narrower than that difference is
+lost, and the datasheet says so.
+
+Changes to the plan
+-------------------
+
+The second review changes the plan as follows:
+
+- Both hardened latches get a separate gate buffer chain for each
+  transmission gate, listed gate-node pairs and strike rows on every internal
+  gate node.
+- The sizing sweep checks the write at ss, sf and fs at 1.08 V, hot and cold,
+  with a margin on the GATE pulse width, and with mismatch samples on the
+  chosen point. The check is repeated on the extracted latches.
+- The stock register of the study is master-slave, with reset latches.
+- hg_pdly4_1 swaps its edges, so the falling edge takes the selected delay. Its
+  codes are measured on the falling edge and its bench checks the output high
+  width.
+
+The first issue's generator departs from the plan's layout section in these
+points, which are described in doc/generator.rst:
+
+- The diffusion contact column lies one Metal1 pitch (0.34 um) or more from
+  the gate centre, so a gate contact never needs a spacing check against its
+  neighbouring strip. A shared gate of L = 0.13 um takes 0.68 um instead of
+  0.51 um.
+- A third placement solve minimises the summed spread of the signal nets at
+  the width and spacing already found.
+- Metal2 runs vertically over the contact columns only, so a drain's
+  connection between the rows can hop over wires that cross its column.
+- The router chooses, for each gate contact and strip end, whether the Metal1
+  past the contact extends vertically or horizontally.
+- A supply strip leaves its contact on the track nearest the middle of the
+  cell out, to free that track for wires.
+- A pin must include Metal1 that covers a Metal2 track of the kit's technology
+  LEF (x = 0.48 um times k).
+
+These changes are recorded with a design review by one reviewer with no part
+in the project.
+
+Review of the changes
+~~~~~~~~~~~~~~~~~~~~~
+
+The review of these changes is recorded below when it is done.
