@@ -40,7 +40,7 @@ A contact at the end of a wire needs Metal1 0.05 um past it on two opposite side
 
 Each input and output pin must include a Metal1 edge or strip that covers a Metal2 track (x = 0.48 um times k) so that the block router can reach it. Pins and the power rails are labelled on Metal1 (8/25) in the top cell, with pin shapes on 8/2.
 
-z3 is asked first for a route in Metal1 alone, and then with Metal2. Metal2 runs vertically over the contact columns, so a drain's connection between the rows can hop over wires that cross its column. Vias are kept clear of other nets on the Metal1 nodes around them. An unsat answer rejects the placement, and CP-SAT is asked for another by a no-good cut, five placements at most. An unknown answer fails the build. The resource limit is 5e7, set from hg_dly2_1, whose first placement needs 6.2e6 in Metal1 alone.
+z3 is asked first for a route in Metal1 alone, and then with Metal2. Metal2 runs vertically over the contact columns, so a drain's connection between the rows can hop over wires that cross its column. Vias are kept clear of other nets on the Metal1 nodes around them. An unsat answer rejects the placement, and CP-SAT is asked for another by a no-good cut, five placements at most. An unknown answer fails the build. The resource limit is 5e7. It was set by bisecting the limit on hg_dly2_1's first placement, which needs 6.2e6 in Metal1 alone and 9.3e5 with Metal2.
 
 Known limits
 ------------

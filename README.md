@@ -19,7 +19,7 @@ The kit is found through PDK_ROOT (default /opt/pdk), and every simulation runs 
 |---|---|---|---|---|
 | hg_dly2_1 | delay buffer, two delay units | 9 | 16.33 | sg13g2_dlygate4sd3_1 (16.33 um2) |
 
-The other cells of the plan are listed in signoff/pending until they are built.
+The sites and area are those of `make` (build/place/CELL.json and the `signoff run` figure CELL.area_um2). The other cells of the plan are listed in signoff/pending until they are built.
 
 ## Layout
 
