@@ -52,6 +52,8 @@ def build(name, cells="cells", out="build", lef="lef", template_path=None):
     record = to_json(placement, template)
     record["route_cpu_s"] = round(wiring.seconds, 2)
     record["route_attempts"] = attempt
+    record["vias"] = len(wiring.vias)
+    record["route_rlimit"] = wiring.rlimit
     record["tracks_nm"] = grid.tracks
     record["rejected"] = tried
     place_path = Path(out) / "place" / f"{name}.json"
