@@ -373,9 +373,10 @@ The strike bench adds a row for every internal gate node, with both stored
 values and D at the opposite value, and each must meet the 100 fC bar of the
 single-node rows. These rows skip the search when 200 fC recovers, so with two
 inverters per chain and every gate node recovering they add 16 runs per latch
-and corner. The two first
-stages raise the GATE pin capacitance, which the datasheet gives beside that of
-sg13g2_dlhq_1.
+and corner. The first stages of the two chains are sized so that together
+they load GATE no more than the single input inverter of sg13g2_dlhq_1
+(2.28 fF in its typical Liberty), and the latch's GATE capacitance is bounded
+by that figure.
 
 Sizing sweep
 ~~~~~~~~~~~~
@@ -385,8 +386,9 @@ point is accepted only if it writes both values with a GATE-high pulse of 0.8
 times that width at ss, sf and fs, at 1.08 V, at both -40 C and 125 C (12 runs
 per point). The chosen point is then run 100 times from the matching
 ``_mismatch`` section at its worst corner, with a fixed ngspice seed, and every
-sample must write within the same pulse. After layout the same write check is
-run on the extracted latches as gating rows.
+sample must write within the same pulse. After layout the twelve corner points
+of the write check run on the extracted latches as gating rows. The mismatch
+samples run in the sizing study only.
 
 Register study
 ~~~~~~~~~~~~~~
@@ -395,8 +397,9 @@ Each bit of the stock register has a master rank, transparent while GATE is
 low, and a slave rank, transparent while GATE is high. Each rank has three
 latches and a majority gate. The master rank uses sg13g2_dllrq_1 and the slave
 rank sg13g2_dlhrq_1, so the stock bit has the asynchronous active-low reset of
-hg_dffr_lihl_1. The shift-and-compare testbench checks that data moves one bit
-per cycle.
+hg_dffr_lihl_1. The kit's Verilog models of these latches carry zero delays,
+so both routed netlists are annotated with SDF from OpenSTA before the
+shift-and-compare testbench checks that data moves one bit per cycle.
 
 hg_pdly4_1
 ~~~~~~~~~~
@@ -408,7 +411,8 @@ one delay unit apart applies there. The select-swap fault is judged on those
 rows. The bench adds a row per code for the output high width of a 2 ns input
 pulse. The width must match 2 ns plus the code's falling delay minus its rising
 delay within 5 %. After the change a low pulse narrower than that difference is
-lost, and the datasheet says so.
+lost, and the datasheet says so, as it says that the code sets the falling
+delay only.
 
 Changes to the plan
 -------------------
@@ -450,4 +454,196 @@ in the project.
 Review of the changes
 ~~~~~~~~~~~~~~~~~~~~~
 
-The review of these changes is recorded below when it is done.
+One reviewer with no part in the project read this document,
+doc/generator.rst and hullguard/layout, the kit's cornerMOSlv.lib, CDL, Verilog
+models, typ Liberty file and technology LEF, and the make_tracks.tcl of the
+ihp-sg13g2 platform in OpenROAD-flow-scripts. The probes were two schematic
+DICE latches at the sizes of the second review's run, one with two gate chains
+and one with a shared chain. The generator's column bound was computed for both
+at both contact pitches, and CP-SAT placement was started. Neither placement
+finished within about nine minutes and both were stopped, so only the bounds
+are results. Nothing was routed, no ngspice run was made and ``signoff run``
+was not used. Figures marked "arithmetic" come from rule values and were not
+drawn or checked by DRC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 37 7 25 12
+
+   * - #
+     - Change
+     - Failing case or finding
+     - Severity
+     - Proposed fix
+     - Run
+   * - R1
+     - Contact column one Metal1 pitch from the gate centre, with two gate
+       buffer chains
+     - The DICE probe has 17 PMOS and 15 NMOS columns after fingering. At the
+       0.68 um pitch the column bound is 12.08 um, that is 26 sites or
+       47.17 um2, above the 46.3 um2 goal before any diffusion break. At the
+       0.51 um contact pitch it is 20 sites (36.29 um2). With one shared chain
+       the bounds are 23 sites (41.73 um2) and 18 sites. The LIHL has more
+       devices, so its 77.1 um2 goal is at risk in the same way. Wider
+       transmission gates from the fs, -40 C write check (R3) add fingers.
+     - high
+     - Keep the 0.51 um pitch for L = 0.13 um and filter gate contact places
+       against the neighbouring strips and contact columns instead. The strips
+       are fixed before routing, and a pair rule against the neighbouring
+       contact column's nodes covers wires. Otherwise the area goals must be
+       restated before the latches are laid out.
+     - Column bound of ``width_bound`` for both probes at both pitches.
+       CP-SAT placement started and stopped unfinished.
+   * - R2
+     - Two gate buffer chains
+     - The GATE pin of sg13g2_dlhq_1 drives one inverter of 0.84 um and
+       0.74 um and has 2.28 fF in the typ Liberty. Two first stages of that
+       size give about 4.6 fF, twice the kit latch (arithmetic), while the
+       plan keeps input loads close to the kit latch.
+     - medium
+     - Size each first stage at about half the latch inverter, so both
+       together match one. Give a GATE capacitance bound in the rule, not only
+       a datasheet figure.
+     - Kit CDL and typ Liberty read, arithmetic.
+   * - R3
+     - Skewed-corner write check
+     - The kit has ``_mismatch`` sections for sf and fs, so the rule can be
+       run. The repeat on the extracted latches is not sized. If it includes
+       the 100 mismatch samples per value, it adds about 200 runs per latch,
+       or 3 to 8 core-minutes at 1 to 2.4 s a run, in every CI run
+       (arithmetic).
+     - low
+     - State that the extracted check runs the 12 corner points only and that
+       the mismatch samples run in the sizing study.
+     - cornerMOSlv.lib read.
+   * - R4
+     - Master-slave stock register
+     - sg13g2_dllrq_1 and sg13g2_dlhrq_1 exist in the kit, but their Verilog
+       models have zero delays in every specify entry. On the routed
+       netlist the master closes and the previous slave opens in the same
+       simulation step, so the shift-and-compare result depends on event
+       order.
+     - medium
+     - Annotate the routed netlists with SDF written by OpenSTA in the
+       testbench, or add the fixed output delay of the second review's
+       testbench.
+     - Kit Verilog models read.
+   * - R5
+     - Swapped hg_pdly4_1 edges
+     - The code no longer delays the rising (asserting) edge of an active-high
+       signal, which the plan gave as one of the two uses of the cell.
+     - low
+     - The datasheet states that the code sets the falling delay only.
+     - None, reading.
+   * - R6
+     - Third solve on net spread
+     - The spread objective and the pair spacing are unchanged by mirroring
+       the placement, and a no-good cut excludes one slot and flip assignment
+       only. After a router rejection the mirror image is still allowed. Its
+       routing problem is the mirrored one and is rejected too, so one of the
+       five attempts can be spent on it. Each
+       attempt also adds 20 s of deterministic time.
+     - medium
+     - Add the mirrored assignment to each cut.
+     - None, reading of place.py.
+   * - R7
+     - Vertical Metal2 on contact columns
+     - A Metal2 hop between neighbouring tracks 0.34 um apart is
+       0.20 um by 0.63 um, which is 0.126 um2, below M2.d (0.144 um2).
+       The router has no length rule for Metal2 and no objective, so it may
+       return one (arithmetic). Metal2 in a cell also blocks the block
+       router's Metal2, which kit cells do not use.
+     - medium
+     - Forbid a Metal2 segment shorter than two track steps, or draw each one
+       with a pad that meets M2.d. Write Metal2 into the LEF OBS and count it in
+       the block issue.
+     - None, arithmetic on the rule table.
+   * - R8
+     - Pad extension choice
+     - An input pin net made of one gate contact with the horizontal pad and
+       one wire to the next column is 0.55 um by 0.16 um, which is 0.088 um2,
+       below M1.d (0.09 um2). With the vertical pad it is 0.096 um2
+       (arithmetic). The node rules do not check area.
+     - medium
+     - Require the vertical pad, or a second edge, on a net with a single
+       gate contact and no strip, or add an area check of every net's Metal1
+       after drawing.
+     - None, arithmetic on the drawn shapes of hg_dly2_1's pin A.
+   * - R9
+     - Supply strip leaves its middle track
+     - A supply diffusion with two tracks keeps one contact, which raises
+       source resistance slightly. The free track next to the strip end is
+       handled by the strip-end rule, which forces the horizontal pad.
+     - low
+     - none needed
+     - None, reading of grid.py and route.py.
+   * - R10
+     - Pin on a Metal2 track (x = 0.48 um times k)
+     - The ihp-sg13g2 platform's make_tracks.tcl sets Metal2 tracks at an
+       x pitch of 0.42 um, not the 0.48 um of the technology LEF, so the rule
+       does not put a pin on a block track. A pin may also be one 0.16 um
+       wire. A Via1 pad is 0.21 um by 0.29 um, and another net's wire on the
+       next track 0.34 um away is then 0.155 um from it, below M1.b
+       (arithmetic). Nothing keeps that node free.
+     - high
+     - Take the Metal2 tracks from the platform's make_tracks.tcl, and
+       reserve for each pin one node whose neighbours meet the via rule that
+       the router already applies to its own vias. Check pin access with
+       OpenROAD in the block issue.
+     - None, reading of make_tracks.tcl and the technology LEF.
+
+Decisions on the review
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 76
+
+   * - #
+     - Outcome
+     - Action
+   * - R1
+     - still open, listed
+     - The DICE issue returns to the 0.51 um contact pitch with gate contact
+       places filtered against the neighbouring strips. Pending row
+       ``build:contact_pitch``.
+   * - R2
+     - taken into the rule
+     - Each gate chain's first stage is sized so that the two together load
+       GATE no more than the kit latch's one inverter, and the latch rule
+       carries a GATE capacitance bound.
+   * - R3
+     - taken into the rule
+     - The extracted latches run the twelve corner points of the write check.
+       The mismatch samples run in the sizing study only.
+   * - R4
+     - taken into the rule
+     - The register study annotates both routed netlists with SDF from
+       OpenSTA before the shift-and-compare testbench runs.
+   * - R5
+     - taken into the rule
+     - The hg_pdly4_1 datasheet states that the code sets the falling delay
+       only.
+   * - R6
+     - fixed
+     - Each rejected placement is cut together with its mirror image
+       (hullguard/layout/__main__.py).
+   * - R7
+     - fixed
+     - A Metal2 run shorter than M2.d allows is lengthened at both ends when it
+       is drawn (hullguard/layout/draw.py). Metal2 goes to the LEF's OBS.
+   * - R8
+     - fixed
+     - A net with no diffusion strip must use two Metal1 edges or more
+       (hullguard/layout/route.py). The `signoff run` after this change found
+       an M1.b notch between two nodes of pin A on one gate column, which the
+       route did not join. The drawing now joins every two neighbouring nodes
+       of one net, and the next run passed drc and abutment.
+   * - R9
+     - none needed
+     -
+   * - R10
+     - still open, listed
+     - Pins follow the Metal2 pitch of the kit's technology LEF. The
+       platform's 0.42 um tracks and the via clearance at each pin are checked
+       with OpenROAD in the block issue. Pending row ``build:pin_access``.

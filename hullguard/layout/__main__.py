@@ -37,8 +37,12 @@ def build(name, cells="cells", out="build", lef="lef", template_path=None):
             break
         except Unroutable as reason:
             tried.append(str(reason))
-            cuts.append({"slot": {n: i for i, s in enumerate(placement.slots) for n in (s["p"], s["n"]) if n},
-                         "flip": dict(placement.flips)})
+            slots = {n: i for i, s in enumerate(placement.slots) for n in (s["p"], s["n"]) if n}
+            last = len(placement.slots) - 1
+            # the mirror image poses the same routing problem, so it goes too
+            cuts.append({"slot": slots, "flip": dict(placement.flips)})
+            cuts.append({"slot": {n: last - i for n, i in slots.items()},
+                         "flip": {n: not f for n, f in placement.flips.items()}})
     else:
         raise RouteError(f"{name}: no route for {ATTEMPTS} placements: " + "; ".join(tried))
 

@@ -82,11 +82,28 @@ def draw(cell, placement, grid, route, template, out_path):
     for ((c0, t0), (c1, t1)), net in route.edges.items():
         shapes["metal1"].insert(_box(xs[c0] - half_wire, ys[t0] - half_wire, xs[c1] + half_wire, ys[t1] + half_wire))
 
+    # neighbouring nodes of one net are joined even where the route has no edge,
+    # because a pad or endcap between them would leave a notch under M1.b
+    for (column, t), net in route.nodes.items():
+        if net in supplies:
+            continue
+        for other in ((column + 1, t), (column, t + 1)):
+            if route.nodes.get(other) != net:
+                continue
+            (c1, t1) = other
+            shapes["metal1"].insert(_box(xs[column] - half_wire, ys[t] - half_wire, xs[c1] + half_wire, ys[t1] + half_wire))
+
     # metal2 crossings
     rule = template.rule
     half_metal2 = rule["M2.a"] // 2
-    for ((c0, t0), (c1, t1)), net in route.metal2.items():
-        shapes["metal2"].insert(_box(xs[c0] - half_metal2, ys[t0], xs[c1] + half_metal2, ys[t1]))
+    reach_metal2 = rule["V1.a"] // 2 + rule["M2.c1"]
+    for column, low, high in _runs(route.metal2):
+        # a short hop is lengthened at both ends to reach M2.d
+        length = ys[high] - ys[low] + 2 * reach_metal2
+        short = max(0, -(-rule["M2.d"] * 1000 // rule["M2.a"]) - length)
+        grow = (short + 9) // 10 * 5
+        shapes["metal2"].insert(_box(xs[column] - half_metal2, ys[low] - reach_metal2 - grow,
+                                     xs[column] + half_metal2, ys[high] + reach_metal2 + grow))
     half_via = rule["V1.a"] // 2
     for column, t in route.vias:
         x, y = xs[column], ys[t]
@@ -134,6 +151,18 @@ def draw(cell, placement, grid, route, template, out_path):
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out_path))
     return layout
+
+
+def _runs(metal2):
+    """Vertical Metal2 runs as (column, lowest track, highest track)."""
+    spans = sorted((c0, min(t0, t1), max(t0, t1)) for ((c0, t0), (c1, t1)) in metal2)
+    runs = []
+    for column, low, high in spans:
+        if runs and runs[-1][0] == column and runs[-1][2] == low:
+            runs[-1][2] = high
+        else:
+            runs.append([column, low, high])
+    return runs
 
 
 def _label(shapes, text, point, size):

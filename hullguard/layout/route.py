@@ -245,6 +245,13 @@ def route(grid, cell, template, limit=RESOURCE_LIMIT, seed=0, metal2=False):
             solver.add(z3.Or(options))
             pins[net] = True
 
+    # a net with no strip is a gate contact and its wires: two edges at least, to reach M1.d
+    for net in nets:
+        if net not in strip_nodes:
+            edges_of_net = [z3.If(var, 1, 0) for (owner_net, number), var in take.items()
+                            if owner_net == net and edges[number][0][0] == edges[number][1][0] == 1]
+            solver.add(z3.Sum(edges_of_net or [z3.IntVal(0)]) >= 2)
+
     # connectivity: every used node but one has a neighbour of lower rank on its net
     count = len(nodes)
     for net in nets:

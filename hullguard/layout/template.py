@@ -57,7 +57,7 @@ class Template:
             self.metal2_pitch = nm(tracks["metal2_pitch"])
             self.metal2_offset = nm(tracks["metal2_offset"])
             for name in ("Act.b", "Gat.c", "Gat.d", "Cnt.a", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
-                         "M1.a", "M1.b", "M1.c1", "pSD.c", "pSD.i", "pSD.j", "V1.a", "V1.c", "V1.c1", "M2.a", "M2.b", "M2.c1"):
+                         "M1.a", "M1.b", "M1.c1", "pSD.c", "pSD.i", "pSD.j", "V1.a", "V1.c", "V1.c1", "M2.a", "M2.b", "M2.c1", "M2.d"):
                 self.rule[name]
         except KeyError as error:
             raise TemplateError(f"{path}: missing entry {error}") from None
