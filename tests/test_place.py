@@ -180,3 +180,13 @@ def test_pair_across_one_gate_past_its_limit_fails(template):
 def test_pair_on_gate_only_net_fails(chain, template):
     with pytest.raises(PlaceError, match="A-X"):
         place(chain, template, d_min=0, limit=LIMIT, pairs=[("A", "X")])
+
+
+def test_rejected_placement_and_its_mirror_stay_out(chain, template, loose):
+    from hullguard.layout.place import no_good
+    cuts = no_good(loose)
+    again = place(chain, template, d_min=0, limit=LIMIT, cuts=cuts)
+    mirror = list(reversed(order(loose)))
+    assert (order(again), again.flips) != (order(loose), loose.flips)
+    flipped = {name: not value for name, value in loose.flips.items()}
+    assert (order(again), again.flips) != (mirror, flipped)

@@ -104,3 +104,10 @@ def test_layout_command_infeasible_cell(tmp_path):
 
     assert run.returncode == 1
     assert "hg_case_inv1: the placement model is infeasible" in run.stderr
+
+
+def test_input_net_takes_two_edges(delay, template):
+    cell, placement = delay
+    wiring = route(grid_of(cell, placement, template), cell, template)
+
+    assert sum(1 for net in wiring.edges.values() if net == "A") >= 2

@@ -8,7 +8,7 @@ from .draw import draw
 from .grid import GridError, build_grid
 from .lef import LefError, write_lef
 from .netlist import NetlistError, read_cell
-from .place import PlaceError, place, to_json
+from .place import PlaceError, no_good, place, to_json
 from .route import RouteError, Unroutable, route
 from .template import Template, TemplateError
 
@@ -37,12 +37,7 @@ def build(name, cells="cells", out="build", lef="lef", template_path=None):
             break
         except Unroutable as reason:
             tried.append(str(reason))
-            slots = {n: i for i, s in enumerate(placement.slots) for n in (s["p"], s["n"]) if n}
-            last = len(placement.slots) - 1
-            # the mirror image poses the same routing problem, so it goes too
-            cuts.append({"slot": slots, "flip": dict(placement.flips)})
-            cuts.append({"slot": {n: last - i for n, i in slots.items()},
-                         "flip": {n: not f for n, f in placement.flips.items()}})
+            cuts.extend(no_good(placement))
     else:
         raise RouteError(f"{name}: no route for {ATTEMPTS} placements: " + "; ".join(tried))
 

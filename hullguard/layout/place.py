@@ -401,6 +401,15 @@ def pick_least(spacings):
     return name, spacings[name]
 
 
+def no_good(placement):
+    """Cuts that forbid a placement and its mirror image, which poses the same routing problem."""
+    slots = {n: i for i, s in enumerate(placement.slots) for n in (s["p"], s["n"]) if n}
+    last = len(placement.slots) - 1
+    return [{"slot": slots, "flip": dict(placement.flips)},
+            {"slot": {n: last - i for n, i in slots.items()},
+             "flip": {n: not f for n, f in placement.flips.items()}}]
+
+
 def to_json(placement, template):
     return {
         "cell": placement.cell,
