@@ -28,15 +28,10 @@ class Grid:
     gates: dict
     tracks: list
     rows: dict
-    middle: list
     strips: list = field(default_factory=list)
     activ: list = field(default_factory=list)
     polys: list = field(default_factory=list)
     candidates: dict = field(default_factory=dict)
-
-
-def _snap(value):
-    return int(value // 5 * 5)
 
 
 def build_grid(placement, template, supplies=()):
@@ -70,7 +65,6 @@ def build_grid(placement, template, supplies=()):
     p_tracks = downward[:best[1][1]]
     tracks = sorted(n_tracks + p_tracks)
     rows = {"n": [y for y in n_tracks if y + reach <= n_top], "p": [y for y in p_tracks if y - reach >= p_bottom]}
-    middle = [y for y in tracks if n_top < y < p_bottom]
 
     # columns
     columns = {}
@@ -123,7 +117,7 @@ def build_grid(placement, template, supplies=()):
             raise GridError(f"{placement.cell}: columns at {first} and {second} nm are closer than one pitch")
     index = {x: i for i, x in enumerate(order)}
     grid = Grid(width, [(x, columns[x]) for x in order], {index[x]: net for x, net in gates.items()},
-                tracks, rows, middle, activ=activ, polys=polys)
+                tracks, rows, activ=activ, polys=polys)
 
     # contact strips
     for (column_x, kind), (net, y0, y1) in sorted(pieces.items()):

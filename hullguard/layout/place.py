@@ -44,12 +44,6 @@ class Placement:
     def gap(self):
         return self.sites - self.bound
 
-    def device_x(self, name):
-        for slot in self.slots:
-            if name in (slot["p"], slot["n"]):
-                return slot["x"]
-        raise KeyError(name)
-
 
 def fingers(cell, template):
     """Split devices wider than their row into equal parallel fingers."""

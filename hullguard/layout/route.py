@@ -77,7 +77,6 @@ def route(grid, cell, template, limit=RESOURCE_LIMIT, seed=0, metal2=False):
 
     # strips, rail straps and the nodes just past a strip's endcap
     owner = {}
-    owner_only = {}
     fixed_edges = {}
     strip_ends = []
     for strip in grid.strips:
@@ -116,8 +115,6 @@ def route(grid, cell, template, limit=RESOURCE_LIMIT, seed=0, metal2=False):
         for v in nodes:
             holder = owner.get(v)
             if holder is not None and holder != net:
-                continue
-            if v in owner_only and net not in owner_only[v]:
                 continue
             use[net, v] = z3.Bool(f"u_{net}_{v[0]}_{v[1]}_{v[2]}")
     take = {}
