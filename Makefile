@@ -7,7 +7,7 @@ CONFIG := signoff/hullguard.toml
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test cells cell views template signoff clean
+.PHONY: all test cells cell views template signoff report clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -48,6 +48,14 @@ build/verilog/%.v: cells/$$*/$$*.v.in
 
 signoff:
 	signoff run $(CONFIG)
+
+# generator figures of the cells, of hg_dice_1 and of the DICE probe, not part of all; a cell
+# that finds no route still writes its placement record, which the report shows as unrouted
+report: cells
+	-$(PYTHON) -m hullguard.layout hg_dice_1 --build build
+	-$(PYTHON) -m hullguard.layout dice22 --cells tests/fixtures --build build/probe
+	$(PYTHON) tools/generator_report.py build/place/hg_dly2_1.json build/place/hg_dice_1.json \
+		build/probe/place/dice22.json --run "make report on $$(git describe --always --dirty), $$(date -u +%F), $$(nproc) cores" > report/generator.md
 
 clean:
 	rm -rf build

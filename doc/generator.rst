@@ -1,48 +1,63 @@
 Cell generator
 ==============
 
-Every cell is built from its schematic (cells/CELL/CELL.spice) and its cell file (cells/CELL/CELL.toml) by ``python -m hullguard.layout CELL``, which the Makefile runs as ``make cell CELL=NAME``. The generator places the transistors with OR-Tools CP-SAT, routes them with z3 on a Metal1 grid, draws the cell with klayout.db into build/gds/CELL.gds and writes its LEF abstract to build/lef/CELL.lef. The placement and its figures go to build/place/CELL.json.
+Every cell is built from its schematic (cells/CELL/CELL.spice) and its cell file (cells/CELL/CELL.toml) by ``python -m hullguard.layout CELL``, which the Makefile runs for every cell of the library and for one cell as ``make cell CELL=NAME``. The generator places the transistors with OR-Tools CP-SAT, routes them with a maze router whose proposals z3 checks against every rule of the cell, draws the cell with klayout.db into build/gds/CELL.gds and writes its LEF abstract to build/lef/CELL.lef (``--lef`` names another folder). The placement, the route figures and the claimed pair spacings go to build/place/CELL.json.
 
 All shared geometry comes from tech/sg13g2_template.toml, which tech/read_kit.py generates from the kit's LEF, GDS and DRC rule tables. ``make template`` regenerates it and compares it with the committed file.
 
 Row template
 ------------
 
-The cell is 3.78 um high and a whole number of 0.48 um sites wide. The rails, the tie strips, the tie contacts (one per site, 0.16 um from the site's left edge), the NWell and both pSD regions are drawn as in the kit's cells. NMOS diffusions start at y = 0.59 um and PMOS diffusions end at y = 3.18 um, the edges that most kit cells share. A diffusion is at most 0.87 um (NMOS) or 1.12 um (PMOS) wide, so the NMOS gates keep pSD.j from the PMOS implant and the PMOS gates keep pSD.i inside it. Wider devices are split into equal parallel fingers.
+The cell is 3.78 um high and a whole number of 0.48 um sites wide. The rails, the tie strips, the tie contacts (one per site at the site centre), the NWell and both pSD regions are drawn as in the kit's cells. NMOS diffusions start at y = 0.59 um and PMOS diffusions end at y = 3.18 um, the edges that most kit cells share. A diffusion is at most 0.85 um (NMOS) or 1.12 um (PMOS) wide. The NMOS limit is the lesser of pSD.j from the PMOS implant and NW.d (0.31 um) from the NWell, and the PMOS limit keeps pSD.i inside the implant. Wider devices are split into equal parallel fingers.
 
 Every diffusion keeps at least 0.11 um from the cell's sides. This is half the diffusion space rule rounded up, and it also lets the pSD that reaches 0.07 um past the side enclose P+ diffusion by pSD.c.
+
+Lattice
+-------
+
+Gates and diffusion contacts lie on one horizontal lattice of u = 255 nm, half the contacted pitch of a minimum gate (Gat.a plus twice Cnt.f plus the contact, 0.51 um). Contact columns are on even steps and gate columns on odd steps, and the first contact column is 0.26 um from the cell's left side. A gate of length L sits h steps from its contacts, where h is the least odd number with h times u at least L/2 + Cnt.f + Cnt.a/2, so h = 1 for L = 0.13 um and h = 3 for L = 0.65 um. Two gates that share a contacted diffusion are therefore 0.51 um apart at L = 0.13 um, as in the kit's cells. A cell whose last contact column is at step s is 0.52 um + s times u wide before it is rounded up to whole sites.
 
 Placement
 ---------
 
-Each transistor gets a column and an orientation. A column holds a PMOS, an NMOS or both, and a PMOS and an NMOS in one column share one straight poly line, so they must have the same gate net and the same length. Two neighbouring columns share a diffusion when, in both rows, the facing terminals are the same net or both places are empty. Otherwise the diffusion is broken, which costs 0.51 um (two contact reaches and the diffusion space).
+Each transistor (each finger of a wide one) gets an integer start slot on the lattice and an orientation. A device covers 2h steps from its left contact to its right one. Each row is a chain of devices under CP-SAT's no-overlap constraint. Two devices of one row that touch share their contact, so the facing terminals must be the same net. A gap of one slot or more between them is a diffusion break, and it costs nothing beyond the slots it takes. A PMOS and an NMOS may stand at one gate x only when they have the same gate net and length, since their gates are then one straight poly line. Otherwise their gate lines keep Gat.b apart.
 
-The diffusion contact column lies 0.34 um (one Metal1 pitch) or more from the gate centre. For L = 0.13 um this is 0.085 um more than Cnt.f needs on each side of the gate. In exchange, the router never has to check a gate contact against its neighbouring diffusion strip.
+Sensitive pairs from the cell file are kept d_min apart, edge to edge, between every source or drain piece of one net and every piece of the other. A piece runs from the gate edge to the far edge of its contact. Pieces of one row are compared along x. Pieces of different rows are compared by the Euclidean distance, which the model states exactly as an x distance of at least the square root of d_min squared less the vertical gap squared. The project's d_min is 2.0 um.
 
-Sensitive pairs from the cell file are kept d_min apart, edge to edge, between every source or drain piece of one net and every piece of the other, in one row and across rows. A piece runs from the gate edge to the end of the diffusion on that side.
+CP-SAT is given a constructed placement as a hint. The construction groups every PMOS with an NMOS of the same gate into a column (unless the two carry the nodes of a sensitive pair), packs the columns from left to right with each device as far left as its row, its gate line and its pairs allow, and keeps the best of 400 column orders drawn with a fixed seed. Placements are ranked by width first and least pair spacing second. CP-SAT then runs three solves, each with one worker, seed 7 and a deterministic limit.
 
-CP-SAT runs three solves, each with one worker, seed 7 and a deterministic limit of 20 s.
+1. The cell width in sites is minimised (30 s). The model carries the bound that the row lengths give.
+2. At that width, the least pair spacing is maximised (10 s). For pieces in different rows the model uses a tangent of the distance, which is exact where the x gap is least and below the distance elsewhere, so the claimed spacings are computed afterwards from the drawn pieces.
+3. At that width and spacing, the summed spread of the signal nets is minimised, with a reward for aligned gate lines and a penalty for gate lines of different nets in neighbouring slots, which crowd the gate contacts (10 s).
 
-1. The cell width in sites is minimised. The model carries the bound that the column count gives.
-2. At that width, the least pair spacing is maximised (cells with listed pairs only).
-3. At that width and spacing, the summed spread of the signal nets is minimised, which puts each gate near its driver and leaves the router simpler problems.
+The best placement found is used even when it is not proven optimal, and its width, the solver's bound and the gap are written to build/place/CELL.json with the claimed spacings. The build fails only when the model is infeasible or no placement is found within the limit.
 
-The placement found first is used even when it is not proven optimal, and its width, the solver's bound and the gap are written to build/place/CELL.json. The build fails only when the model is infeasible or no placement is found within the limit.
+A spread placement is also available, in which every device starts on an even slot. No two devices then share a diffusion, and an empty gate column lies between neighbours for the router. It is used only after two compact placements have been refused by the router.
+
+Routing grid
+------------
+
+The routing grid has a column at every lattice step inside the cell and a set of horizontal tracks at least one Metal1 pitch (0.34 um) apart. Track sets are formed from tracks counted up from the NMOS row and down from the PMOS row, and from evenly spaced blocks between the two rows at every 10 nm offset. The set that gives the most gate contact places (the least place count of any gate first, then the total) is kept. Neighbouring columns are only 0.255 um apart, so the router keeps different nets off neighbouring nodes where their metal would come within M1.b.
+
+Each diffusion carries a contact on every track inside it and a Metal1 strip over them. A strip with more than one contact leaves its innermost track free for wires between the rows. A supply strip runs onto its rail, and a signal strip runs towards its rail up to M1.b from it. A gate contact can be placed on its poly line at a track where the contact keeps Cnt.e and its poly pad Gat.d from every diffusion, the pad keeps Cnt.f from every diffusion contact, and the pad keeps Gat.b from other gate lines.
 
 Routing
 -------
 
-The routing grid has one column at every gate centre and every diffusion contact centre, and tracks at a 0.34 um pitch counted up from the NMOS row and down from the PMOS row. Neighbouring columns and neighbouring tracks are at least one Metal1 pitch apart, so wires of different nets on different nodes never break M1.b. Wires run horizontally on every track and vertically on contact columns only, because the poly line itself joins the two rows of a gate column.
+The routing graph has a Metal1 node at every column and track, and, where Metal2 is allowed, a Metal2 node at every column and track with a via between them. Each net is confined to the columns between its outermost terminals and four more on each side. The rules that the router enforces are the node conflicts of M1.b, M2.b and the via pads, the line-end extension of M1.c1 at every contact and strip end, V1.b between vias of any nets, the least areas M1.d and M2.d, and a pin on every input and output that includes Metal1 over a Metal2 track of the kit's technology LEF (x = 0.48 um times k).
 
-Each diffusion carries a contact on every track inside it and a Metal1 strip over them. A supply strip leaves its last track towards the middle free and runs to its rail. A gate contact is placed on its poly line at a track where the contact keeps Cnt.e and its poly pad keeps Gat.d from every diffusion.
+z3 decides the route. Connectivity is not encoded with ranks. z3 answers on the node and edge choices alone, and each answer is checked for pieces of a net that do not reach all its terminals. Such a piece gets a cut that requires an edge out of it, and z3 is asked again. Pieces too small for M1.d or M2.d get the same kind of cut. The resource limit is 5e7 for every route, counted over all the rounds of one route. unknown fails the build.
 
-A contact at the end of a wire needs Metal1 0.05 um past it on two opposite sides (M1.c1). The router chooses, for every gate contact and strip end, between extending the metal up and down or left and right, and keeps other nets off the nodes that the extension would crowd.
+Every route comes from a negotiated-congestion maze router and a check by z3. The maze routes each net alone by Dijkstra over costs that rise where nets meet, round after round, until no node is shared or too near another net's node or via (at most 60 rounds). z3 then checks the proposal under assumptions: the proposal's nodes and edges are used and all others are not, except around a piece that an area rule wants larger, where z3 may add metal, and z3 chooses the line-end extensions. When z3 finds the proposal illegal, the nodes of its unsat core go back to the maze as congestion history and the maze runs again. When no proposal holds within a fixed count of negotiations, the placement is refused. A proposal is never drawn without z3's sat answer, and z3 does not search for a route on its own, because on a latch such a search ran past the resource limit before it decided.
 
-Each input and output pin must include a Metal1 edge or strip that covers a Metal2 track (x = 0.48 um times k) so that the block router can reach it. Pins and the power rails are labelled on Metal1 (8/25) in the top cell, with pin shapes on 8/2.
+Each placement is routed in Metal1 alone first and then with Metal2. The placements tried are a fixed list of five: the compact placement and one two sites wider, each with three negotiations, then a spread placement and ones two and four sites wider, each with twenty. Each refused placement is cut from the later solves together with its mirror image. When all five are refused, the build fails, and build/place/CELL.json still records the first placement and the reason each attempt gave.
 
-z3 is asked first for a route in Metal1 alone, and then with Metal2. Metal2 runs vertically over the contact columns, so a drain's connection between the rows can hop over wires that cross its column. Vias are kept clear of other nets on the Metal1 nodes around them. An unsat answer rejects the placement, and CP-SAT is asked for another by a no-good cut, five placements at most. An unknown answer fails the build. The resource limit is 5e7. It was set by bisecting the limit on hg_dly2_1's first placement, which needs 6.2e6 in Metal1 alone and 9.3e5 with Metal2.
+Drawing
+-------
+
+klayout.db draws the placement and route with the kit's layer numbers. Metal1 and Metal2 of each net are merged into one region, and notches narrower than M1.b or M2.b within one net are filled, snapped to 5 nm. Where a device shares its contact with a narrower neighbour, its diffusion is cut back to Gat.d from the neighbour's gate. Pins, the rails, X0 to X3 and every other label of the cell file are written on Metal1 text (8/25) in the top cell, with pin shapes on 8/2.
 
 Known limits
 ------------
 
-The router has no objective, so it may add loops of extra Metal1 that a shortest route would not have. It does not connect a gate to a supply net, and it does not leave a diffusion between two gates uncontacted, so series stacks take a contact per internal node. The contact-column spacing costs width against the kit's cells (0.68 um per shared gate of L = 0.13 um, against 0.51 um at the contact rules).
+hg_dice_1 does not route. Its compact placement is 23 sites with all ten pairs at 2.0 um or more, proven optimal, but the maze leaves well over a hundred nodes overused on it and tens of nodes on spread placements of up to 55 sites, with no downward trend over hundreds of rounds. The cell is therefore not in the Makefile's cell list, and report/generator.md gives the figures of its placement and attempts. The lattice of 0.255 um is finer than the Metal1 pitch, so wires of different nets need every other column, and the Metal2 grid shares the Metal1 tracks, whose 0.34 um pitch is under the Metal2 pitch, so different nets use every other Metal2 track. The router has no wire-length objective, so it may leave detours. It does not connect a gate to a supply net.

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import os
 import re
 import sys
@@ -19,7 +20,8 @@ CELL_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 MAIN_RULES = "libs.tech/klayout/tech/drc/docs/main_rules.md"
 EXTRA_RULES = "libs.tech/klayout/tech/drc/docs/extra_rules.md"
 LAYERS_DEF = "libs.tech/klayout/tech/drc/rule_decks/layers_def.drc"
-INPUTS = sorted([CELL_LEF, TECH_LEF, CELL_GDS, MAIN_RULES, EXTRA_RULES, LAYERS_DEF])
+DECK_VALUES = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+INPUTS = sorted([CELL_LEF, TECH_LEF, CELL_GDS, MAIN_RULES, EXTRA_RULES, LAYERS_DEF, DECK_VALUES])
 
 RULES = (
     "Act.a", "Act.b", "Gat.a", "Gat.b", "Gat.c", "Gat.d",
@@ -27,8 +29,11 @@ RULES = (
     "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d", "M1.e",
     "V1.a", "V1.b", "V1.c", "V1.c1",
     "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d",
-    "pSD.c", "pSD.d", "pSD.i", "pSD.j", "NW.a",
+    "pSD.c", "pSD.d", "pSD.i", "pSD.j", "NW.a", "NW.d",
 )
+
+# the DRC documentation tables have no row for these, but the deck checks them
+DECK_ONLY_RULES = ("NW.d",)
 
 LAYERS = (
     ("activ", "activ_drw"),
@@ -236,14 +241,51 @@ def read_rule_table(path):
     return rules
 
 
-def read_rules(main_path, extra_path):
-    rules = read_rule_table(extra_path)
-    rules.update(read_rule_table(main_path))
+def deck_key(name):
+    return name.replace(".", "_")
+
+
+def read_deck_values(path):
+    text = read_text(path)
+    try:
+        data = json.loads(text, parse_float=Decimal, parse_int=Decimal)
+    except json.JSONDecodeError as error:
+        raise KitError(f"{path}:{error.lineno}: not valid JSON ({error.msg})")
+    values = data.get("drc_rules") if isinstance(data, dict) else None
+    if not isinstance(values, dict):
+        raise KitError(f"{path}: no \"drc_rules\" object")
+    return values
+
+
+def deck_value(path, values, name):
+    value = values[deck_key(name)]
+    if not isinstance(value, Decimal) or not value.is_finite():
+        raise KitError(f"{path}: {deck_key(name)} is not a number ({value!r})")
+    return value
+
+
+def read_rules(main_path, extra_path, deck_path):
+    tables = {name: (value, extra_path) for name, value in read_rule_table(extra_path).items()}
+    tables.update({name: (value, main_path) for name, value in read_rule_table(main_path).items()})
+    deck = read_deck_values(deck_path)
+
+    for name in DECK_ONLY_RULES:
+        if deck_key(name) not in deck:
+            raise KitError(f"{deck_path}: no {deck_key(name)} (rule {name})")
+
     chosen = {}
     for name in RULES:
-        if name not in rules:
+        if name in tables:
+            (value, description), source = tables[name]
+            if deck_key(name) in deck:
+                other = deck_value(deck_path, deck, name)
+                if other != value:
+                    raise KitError(f"rule {name} is {value} in {source} but {other} in {deck_path}")
+            chosen[name] = (value, description)
+        elif name in DECK_ONLY_RULES:
+            chosen[name] = (deck_value(deck_path, deck, name), "")
+        else:
             raise KitError(f"rule {name} is in neither {main_path} nor {extra_path}")
-        chosen[name] = rules[name]
     return chosen
 
 
@@ -487,7 +529,7 @@ def write_toml(sections):
 def build(kit):
     site_name, (site_width, site_height), macros = read_cell_lef(kit / CELL_LEF)
     tracks = read_tech_lef(kit / TECH_LEF)
-    rules = read_rules(kit / MAIN_RULES, kit / EXTRA_RULES)
+    rules = read_rules(kit / MAIN_RULES, kit / EXTRA_RULES, kit / DECK_VALUES)
     numbers = read_layer_numbers(kit / LAYERS_DEF)
 
     gds_path = kit / CELL_GDS

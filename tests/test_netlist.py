@@ -85,3 +85,13 @@ def test_garbled_cell_file_fails():
 def test_repeated_device_name_fails():
     with pytest.raises(NetlistError, match="XN0"):
         read_case("hg_case_twice")
+
+
+@pytest.mark.parametrize("name, pair", [("hg_case_pairsame", "['Y', 'Y']"),
+                                        ("hg_case_pairthree", "['Y', 'A', 'VSS']")])
+def test_pair_not_of_two_nets_fails(name, pair):
+    with pytest.raises(NetlistError, match="two different nets") as caught:
+        read_case(name)
+
+    assert f"{name}.toml" in str(caught.value)
+    assert pair in str(caught.value)

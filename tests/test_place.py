@@ -4,11 +4,15 @@ from pathlib import Path
 import pytest
 
 from hullguard.layout.netlist import read_cell
-from hullguard.layout.place import PlaceError, box_distance, pick_least, place, to_json
-from hullguard.layout.template import Template
+from ortools.sat.python import cp_model
+
+from hullguard.layout.place import (SEED, Geometry, Model, PlaceError, box_distance, construct, fingers, no_good,
+                                    pair_terms, pick_least, place, rank, spacing, to_json)
+from hullguard.layout.template import DEFAULT, Template
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+FIXTURES = ROOT / "tests" / "fixtures"
 LIMIT = 2.0
 
 
@@ -28,25 +32,19 @@ def loose(chain, template):
 
 
 def order(placement):
-    return [(slot["p"], slot["n"]) for slot in placement.slots]
+    return [(slot.x, slot.p, slot.n) for slot in placement.slots], placement.flips
 
 
 def hand_spacing(placement, template, first, second):
-    rule = template.rule
-    reach = rule["Cnt.a"] // 2 + rule["Cnt.c"]
+    """Pieces from the gate edge to the far side of the contact, all devices one width here."""
+    reach = template.rule["Cnt.a"] // 2 + template.rule["Cnt.c"]
     pieces = {first: [], second: []}
     for slot in placement.slots:
         for kind in ("p", "n"):
-            name = slot[kind]
+            name = getattr(slot, kind)
             if name is None:
                 continue
             device = placement.devices[name]
-
-            # gate edge out to the far side of the contact
-            to_contact = max(rule["Cnt.f"] + rule["Cnt.a"] // 2,
-                             5 * math.ceil((rule["M1.a"] + rule["M1.b"] - device.l / 2) / 5))
-            edge = device.l // 2
-            run = to_contact + reach
             if kind == "n":
                 low, high = template.nmos_bottom, template.nmos_bottom + device.w
             else:
@@ -56,8 +54,10 @@ def hand_spacing(placement, template, first, second):
             else:
                 left_net, right_net = device.source, device.drain
 
-            x = slot["x"]
-            for net, x0, x1 in ((left_net, x - edge - run, x - edge), (right_net, x + edge, x + edge + run)):
+            # contacts lie one lattice step (255 nm) either side of an L = 130 nm gate
+            left_contact, right_contact = slot.x - template.lattice, slot.x + template.lattice
+            for net, x0, x1 in ((left_net, left_contact - reach, slot.x - device.l // 2),
+                                (right_net, slot.x + device.l // 2, right_contact + reach)):
                 if net in pieces:
                     pieces[net].append((x0, low, x1, high))
 
@@ -145,9 +145,9 @@ def test_same_slots_every_run(chain, template):
     assert first.pairs == second.pairs
 
 
-def test_bound_never_past_sites(chain, template):
+def test_bound_never_past_sites(dice, template):
     # a very short limit stops the width solve before it proves the least width
-    placement = place(chain, template, limit=0.01)
+    placement = place(dice, template, limit=0.01)
     record = to_json(placement, template)
 
     assert record["bound_sites"] <= record["sites"]
@@ -183,10 +183,87 @@ def test_pair_on_gate_only_net_fails(chain, template):
 
 
 def test_rejected_placement_and_its_mirror_stay_out(chain, template, loose):
-    from hullguard.layout.place import no_good
-    cuts = no_good(loose)
-    again = place(chain, template, d_min=0, limit=LIMIT, cuts=cuts)
-    mirror = list(reversed(order(loose)))
-    assert (order(again), again.flips) != (order(loose), loose.flips)
+    again = place(chain, template, d_min=0, limit=LIMIT, cuts=no_good(loose))
+
     flipped = {name: not value for name, value in loose.flips.items()}
-    assert (order(again), again.flips) != (mirror, flipped)
+    end = loose.steps // 2
+    mirror = {name: end - loose.devices[name].span - start for name, start in loose.starts.items()}
+    assert (again.starts, again.flips) != (loose.starts, loose.flips)
+    assert (again.starts, again.flips) != (mirror, flipped)
+
+
+def test_spacing_uses_the_given_rule_table(chain, template, tmp_path):
+    text = DEFAULT.read_text()
+    assert text.count('"Cnt.f" = 0.11\n') == 1
+    path = tmp_path / "sg13g2_template.toml"
+    path.write_text(text.replace('"Cnt.f" = 0.11\n', '"Cnt.f" = 0.13\n'))
+    other = Template(path)
+
+    placement = place(chain, other, d_min=0, limit=LIMIT)
+
+    assert placement.pairs["n1_X"] == spacing(placement, "n1", "X", other)
+    assert placement.pairs["n1_X"] != spacing(placement, "n1", "X", template)
+
+
+def test_width_before_spacing_either_order():
+    narrow, wide = rank(20, 2000.0), rank(21, 2600.0)
+
+    assert min(narrow, wide) == narrow
+    assert min(wide, narrow) == narrow
+    assert min(rank(20, 2000.0), rank(20, 2600.0)) == rank(20, 2600.0)
+    assert min(rank(20, 2600.0), rank(20, 2000.0)) == rank(20, 2600.0)
+
+
+@pytest.fixture(scope="module")
+def dice():
+    return read_cell(FIXTURES / "dice22", "dice22")
+
+
+@pytest.fixture(scope="module")
+def dice_placed(dice, template):
+    return place(dice, template, limit=LIMIT)
+
+
+def test_dice_claims_hold_d_min(dice, dice_placed, template):
+    assert len(dice_placed.pairs) == len(dice.pairs) == 6
+    for (first, second) in dice.pairs:
+        claimed = dice_placed.pairs[f"{first}_{second}"]
+        assert claimed >= 2000
+        assert claimed == spacing(dice_placed, first, second, template)
+
+
+def test_dice_spacing_past_best_is_wider_or_infeasible(dice, dice_placed, template):
+    best = min(dice_placed.pairs.values())
+    d_min = math.floor(best) + 5
+
+    try:
+        placement = place(dice, template, d_min=d_min, limit=LIMIT)
+    except PlaceError as error:
+        assert "infeasible" in str(error)
+        return
+
+    assert placement.sites > dice_placed.sites
+    assert min(placement.pairs.values()) >= d_min
+
+
+def test_dice_hint_is_legal_alone(dice, template):
+    devices = fingers(dice, template)
+    terms = pair_terms(devices, dice.pairs, 2000, Geometry(template))
+    starts, flips, steps = construct(devices, template, terms, SEED)
+
+    model = Model(devices, template, dice.pairs, 2000, limit_steps=steps, supplies={dice.power, dice.ground})
+    for index, device in enumerate(devices):
+        model.model.Add(model.start[index] == starts[device.name])
+        model.model.Add(model.flip[index] == flips[device.name])
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.max_deterministic_time = LIMIT
+
+    assert solver.Solve(model.model) in (cp_model.OPTIMAL, cp_model.FEASIBLE)
+
+
+def test_dice_repeat_run_places_alike(dice, dice_placed, template):
+    again = place(dice, template, limit=LIMIT)
+
+    assert (again.starts, again.flips) == (dice_placed.starts, dice_placed.flips)
+    assert again.pairs == dice_placed.pairs

@@ -25,6 +25,7 @@ PLACES = {
     "main_rules.md": read_kit.MAIN_RULES,
     "extra_rules.md": read_kit.EXTRA_RULES,
     "layers_def.drc": read_kit.LAYERS_DEF,
+    "sg13g2_tech_default.json": read_kit.DECK_VALUES,
 }
 
 
@@ -187,6 +188,19 @@ def test_main_rules_win_either_way(kit, tmp_path):
     assert rules["Gat.c"] == 0.2
 
 
+def test_nwell_space_from_deck_values(kit, tmp_path):
+    assert table(kit, tmp_path)["rules"]["NW.d"] == 0.31
+
+
+def test_tables_and_deck_values_agreeing(kit, tmp_path):
+    edit(kit / read_kit.DECK_VALUES, '"pSD_j": 0.3,', '"pSD_j": 0.300,')
+    with (kit / read_kit.MAIN_RULES).open("a") as stream:
+        stream.write("|NW.d             |Min. NWell space to external N+Activ |0.31\n")
+    rules = table(kit, tmp_path)["rules"]
+    assert rules["pSD.j"] == 0.3
+    assert rules["NW.d"] == 0.31
+
+
 # failures
 
 def test_missing_rule_is_named(kit, tmp_path, capsys):
@@ -231,6 +245,43 @@ def test_rule_table_without_value_column(kit, tmp_path, capsys, place):
     path.write_text("".join(rows))
     message = fails(kit, tmp_path, capsys)
     assert str(path) in message and "Value" in message
+
+
+def test_deck_values_without_nwell_space(kit, tmp_path, capsys):
+    path = kit / read_kit.DECK_VALUES
+    edit(path, '        "NW_d": 0.31,\n', "")
+    message = fails(kit, tmp_path, capsys)
+    assert str(path) in message and "NW_d" in message
+
+
+@pytest.mark.parametrize("garble", ["truncated", "not utf-8", "text value", "no drc_rules"])
+def test_garbled_deck_values(kit, tmp_path, capsys, garble):
+    path = kit / read_kit.DECK_VALUES
+    text = path.read_text()
+    if garble == "truncated":
+        path.write_text(text[: len(text) // 2])
+    elif garble == "not utf-8":
+        path.write_bytes(text.encode().replace(b"0.31", b"0.\xb31"))
+    elif garble == "text value":
+        edit(path, '"NW_d": 0.31,', '"NW_d": "0.31",')
+    else:
+        edit(path, '"drc_rules"', '"rules"')
+    assert str(path) in fails(kit, tmp_path, capsys)
+
+
+@pytest.mark.parametrize("conflict", ["deck", "table"])
+def test_tables_and_deck_values_disagreeing(kit, tmp_path, capsys, conflict):
+    deck = kit / read_kit.DECK_VALUES
+    if conflict == "deck":
+        name, table_path = "NW.a", kit / read_kit.EXTRA_RULES
+        edit(deck, '"NW_a": 0.62,', '"NW_a": 0.63,')
+    else:
+        name, table_path = "NW.d", kit / read_kit.MAIN_RULES
+        with table_path.open("a") as stream:
+            stream.write("|NW.d             |Min. NWell space to external N+Activ |0.35\n")
+    message = fails(kit, tmp_path, capsys)
+    assert f"rule {name} " in message
+    assert str(table_path) in message and str(deck) in message
 
 
 def test_gds_of_random_bytes(kit, tmp_path, capsys):

@@ -8,7 +8,7 @@ import pytest
 from hullguard.layout.grid import GridError, build_grid
 from hullguard.layout.netlist import read_cell
 from hullguard.layout.place import place
-from hullguard.layout.route import RouteError, Unroutable, route
+from hullguard.layout.route import RESOURCE_LIMIT, RouteError, Unroutable, route
 from hullguard.layout.template import Template
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,6 +27,13 @@ def delay(template):
     return cell, placement
 
 
+@pytest.fixture(scope="module")
+def delay_route(delay, template):
+    cell, placement = delay
+    grid = grid_of(cell, placement, template)
+    return grid, route(grid, cell, template, metal2="grid")
+
+
 def grid_of(cell, placement, template):
     return build_grid(placement, template, {cell.power, cell.ground})
 
@@ -36,21 +43,20 @@ def layout(*words):
                           capture_output=True, text=True, timeout=300)
 
 
-def test_small_resource_limit_fails(delay, template):
+@pytest.mark.parametrize("options", [{"negotiations": 0}, {"metal2": "grid"}], ids=["metal1", "metal2"])
+def test_small_resource_limit_fails(delay, template, options):
     cell, placement = delay
 
     with pytest.raises(RouteError, match="resource limit of 1000"):
-        route(grid_of(cell, placement, template), cell, template, limit=1000)
+        route(grid_of(cell, placement, template), cell, template, limit=1000, **options)
 
 
-def test_delay_cell_routes_with_metal2(delay, template):
-    cell, placement = delay
-    grid = grid_of(cell, placement, template)
-
-    wiring = route(grid, cell, template, metal2=True)
+def test_delay_cell_routes_with_metal2(delay_route):
+    grid, wiring = delay_route
 
     assert set(wiring.pins) == {"A", "X"}
-    assert sorted(column for column, _ in wiring.contacts) == sorted(grid.gates)
+    assert {column for column, _ in wiring.contacts} == set(grid.gates)
+    assert wiring.vias
 
 
 def test_gate_with_no_free_node_fails(delay, template):
@@ -106,8 +112,69 @@ def test_layout_command_infeasible_cell(tmp_path):
     assert "hg_case_inv1: the placement model is infeasible" in run.stderr
 
 
-def test_input_net_takes_two_edges(delay, template):
-    cell, placement = delay
-    wiring = route(grid_of(cell, placement, template), cell, template)
+def test_input_net_takes_two_edges(delay_route):
+    _, wiring = delay_route
 
     assert sum(1 for net in wiring.edges.values() if net == "A") >= 2
+
+
+def test_delay_cell_has_no_metal1_route(delay, template):
+    cell, placement = delay
+
+    with pytest.raises(Unroutable, match="no route in Metal1"):
+        route(grid_of(cell, placement, template), cell, template, negotiations=0)
+
+
+def test_crossing_nets_need_metal2(template):
+    cell = read_cell(CASES / "hg_case_cross", "hg_case_cross")
+    grid = grid_of(cell, place(cell, template), template)
+
+    with pytest.raises(Unroutable, match="no route in Metal1"):
+        route(grid, cell, template, negotiations=0, reach=0)
+    wiring = route(grid, cell, template, metal2="grid", negotiations=0, reach=0)
+    assert set(wiring.pins) == {"A", "Y"}
+
+
+def test_repeat_run_gives_same_route(delay, delay_route, template):
+    cell, first_placement = delay
+    _, first = delay_route
+
+    placement = place(cell, template)
+    second = route(grid_of(cell, placement, template), cell, template, metal2="grid")
+
+    for name in ("sites", "starts", "flips"):
+        assert getattr(placement, name) == getattr(first_placement, name), name
+    for name in ("nodes", "edges", "metal2", "vias", "contacts", "pins"):
+        assert getattr(second, name) == getattr(first, name), name
+
+
+def test_negotiated_route_reports_its_resources(delay_route):
+    _, wiring = delay_route
+
+    assert wiring.negotiations >= 1
+    assert 0 < wiring.rlimit < RESOURCE_LIMIT
+
+
+def test_small_piece_may_turn_its_pad(delay, template):
+    from hullguard.layout.graph import build_graph
+    from hullguard.layout.route import RouteModel, area_cuts
+    import z3
+
+    cell, placement = delay
+    graph = build_graph(grid_of(cell, placement, template), cell, template)
+    model = RouteModel(graph, cell, 10_000_000, 0)
+    net, columns = sorted(graph.gates.items())[0]
+    pad = sorted(columns.values())[0][0]
+    chosen = {model.use[net, pad].get_id(), model.vertical[pad].get_id()}
+
+    def values(var):
+        return var.get_id() in chosen
+
+    cuts = area_cuts(model, values, template)
+    solver = z3.Solver()
+    solver.add(*cuts)
+    others = [z3.Not(var) for key, var in model.use.items() if key != (net, pad)]
+    others += [z3.Not(var) for var in model.take.values()]
+
+    assert solver.check(model.use[net, pad], *others, z3.Not(model.vertical[pad])) == z3.sat
+    assert solver.check(model.use[net, pad], *others, model.vertical[pad]) == z3.unsat

@@ -53,8 +53,11 @@ def deck_measures(deck_text, deck_name="deck"):
     return names
 
 
-def parse_measures(text, names, source="ngspice output"):
-    """Return {name: seconds} for every name, or raise DelayError."""
+def parse_measures(text, names, source="ngspice output", positive=True):
+    """Return {name: value} for every name, or raise DelayError.
+
+    Values must be positive times unless positive is false (voltages, charges).
+    """
     wanted = {name.lower() for name in names}
     values = {}
 
@@ -73,8 +76,10 @@ def parse_measures(text, names, source="ngspice output"):
             value = float(match.group(2))
         except ValueError:
             raise DelayError(f"{source}:{number}: unreadable value for {name}: {stripped}")
-        if not math.isfinite(value) or value <= 0:
+        if positive and not (math.isfinite(value) and value > 0):
             raise DelayError(f"{source}:{number}: {name} is not a positive time: {stripped}")
+        if not math.isfinite(value):
+            raise DelayError(f"{source}:{number}: {name} is not a finite number: {stripped}")
         if name in values:
             raise DelayError(f"{source}:{number}: {name} reported twice")
         values[name] = value
@@ -103,7 +108,7 @@ def prepare_deck(deck_text, netlist, subckt, process, vdd, temp, deck_name="deck
     text = substitute(text, r"^\.include[ \t]+.*$", f".include {netlist}", ".include", deck_name)
     text = substitute(text, r"^\.param[ \t]+supply[ \t]*=.*$", f".param supply={vdd:g}", "supply .param", deck_name)
     text = substitute(text, r"^\.temp[ \t]+.*$", f".temp {temp:g}", ".temp", deck_name)
-    text = substitute(text, r"^(xdut(?:[ \t]+\S+){4})[ \t]+\S+[ \t]*$", lambda match: f"{match.group(1)} {subckt}", "xdut", deck_name)
+    text = substitute(text, r"^(xdut(?:[ \t]+\S+)+)[ \t]+\S+[ \t]*$", lambda match: f"{match.group(1)} {subckt}", "xdut", deck_name)
     return text
 
 
@@ -134,6 +139,37 @@ def check_netlist(netlist, subckt):
         raise DelayError(f"{netlist}: no .subckt {subckt}")
 
 
+def run_ngspice(deck_text, run_dir, deck_file):
+    """Run one deck in its own folder and return its output and log path."""
+    kit = kit_dir()
+    spiceinit = kit / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise DelayError(f"{spiceinit}: kit .spiceinit not found")
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise DelayError("ngspice not found on PATH")
+
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    init_text = spiceinit.read_text()
+    (run_dir / ".spiceinit").write_text(init_text.rstrip("\n") + "\nset num_threads=1\n")
+    (run_dir / deck_file).write_text(deck_text)
+    log = run_dir / (Path(deck_file).stem + ".log")
+
+    # the kit's .spiceinit loads its models from $PDK_ROOT/$PDK, so PDK is forced in case the shell names another kit
+    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit.parent))
+    try:
+        result = subprocess.run([ngspice, "-b", deck_file], cwd=run_dir, env=environment,
+                                capture_output=True, text=True, timeout=NGSPICE_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise DelayError(f"{run_dir / deck_file}: ngspice did not finish in {NGSPICE_TIMEOUT} s")
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        raise DelayError(f"{log}: ngspice exited with status {result.returncode}")
+    return output, log
+
+
 def simulate(netlist, subckt, corner, run_dir, deck=DEFAULT_DECK, corners=None):
     netlist = Path(netlist).resolve()
     deck = Path(deck)
@@ -150,34 +186,7 @@ def simulate(netlist, subckt, corner, run_dir, deck=DEFAULT_DECK, corners=None):
     names = deck_measures(deck_text, str(deck))
     run_text = prepare_deck(deck_text, netlist, subckt, process, vdd, temp, str(deck))
 
-    # run folder
-    kit = kit_dir()
-    spiceinit = kit / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise DelayError(f"{spiceinit}: kit .spiceinit not found")
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise DelayError("ngspice not found on PATH")
-
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    init_text = spiceinit.read_text()
-    (run_dir / ".spiceinit").write_text(init_text.rstrip("\n") + "\nset num_threads=1\n")
-    (run_dir / "delay.sp").write_text(run_text)
-    log = run_dir / "delay.log"
-
-    # the kit's .spiceinit loads its models from $PDK_ROOT/$PDK, so PDK is forced in case the shell names another kit
-    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit.parent))
-    try:
-        result = subprocess.run([ngspice, "-b", "delay.sp"], cwd=run_dir, env=environment,
-                                capture_output=True, text=True, timeout=NGSPICE_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise DelayError(f"{run_dir / 'delay.sp'}: ngspice did not finish in {NGSPICE_TIMEOUT} s")
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0:
-        raise DelayError(f"{log}: ngspice exited with status {result.returncode}")
-
+    output, log = run_ngspice(run_text, run_dir, "delay.sp")
     return parse_measures(output, names, str(log))
 
 

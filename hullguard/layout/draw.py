@@ -22,6 +22,10 @@ def draw(cell, placement, grid, route, template, out_path):
     xs = [x for x, _ in grid.columns]
     ys = grid.tracks
     supplies = {cell.power: "vdd", cell.ground: "vss"}
+    metal1 = {}
+
+    def wire(net, box):
+        metal1.setdefault(net, db.Region()).insert(box)
 
     # outline, wells and implants
     shapes["prboundary"].insert(_box(0, 0, width, height))
@@ -46,7 +50,7 @@ def draw(cell, placement, grid, route, template, out_path):
     # devices
     for box in grid.activ:
         shapes["activ"].insert(_box(*box))
-    for box in grid.polys:
+    for box in grid.polys.values():
         shapes["gatpoly"].insert(_box(*box))
 
     # diffusion strips
@@ -59,28 +63,23 @@ def draw(cell, placement, grid, route, template, out_path):
         first, last = ys.index(min(strip.tracks)), ys.index(max(strip.tracks))
         low = ys[first] - half_wire - (0 if (strip.column, first) in wide else endcap)
         high = ys[last] + half_wire + (0 if (strip.column, last) in wide else endcap)
-        if strip.to_rail and strip.kind == "n":
-            low = template.vss_y
-        if strip.to_rail and strip.kind == "p":
-            high = template.vdd_y
-        shapes["metal1"].insert(_box(x - half_wire, low, x + half_wire, high))
+        if strip.kind == "n":
+            low = strip.outer
+        else:
+            high = strip.outer
+        wire(strip.net, _box(x - half_wire, low, x + half_wire, high))
         for t in (first, last):
             if (strip.column, t) in wide:
-                shapes["metal1"].insert(_box(x - reach_wide, ys[t] - half_wire, x + reach_wide, ys[t] + half_wire))
-        # same-net node just past the end: close the gap
-        for t in (first - 1, last + 1):
-            if 0 <= t < len(ys) and route.nodes.get((strip.column, t)) == strip.net:
-                y = ys[t]
-                shapes["metal1"].insert(_box(x - half_wire, min(y, low) - half_wire, x + half_wire, max(y, high) + half_wire))
+                wire(strip.net, _box(x - reach_wide, ys[t] - half_wire, x + reach_wide, ys[t] + half_wire))
 
     # wires
     for (column, t), net in route.nodes.items():
         if net in supplies:
             continue
         x, y = xs[column], ys[t]
-        shapes["metal1"].insert(_box(x - half_wire, y - half_wire, x + half_wire, y + half_wire))
+        wire(net, _box(x - half_wire, y - half_wire, x + half_wire, y + half_wire))
     for ((c0, t0), (c1, t1)), net in route.edges.items():
-        shapes["metal1"].insert(_box(xs[c0] - half_wire, ys[t0] - half_wire, xs[c1] + half_wire, ys[t1] + half_wire))
+        wire(net, _box(xs[c0] - half_wire, ys[t0] - half_wire, xs[c1] + half_wire, ys[t1] + half_wire))
 
     # neighbouring nodes of one net are joined even where the route has no edge,
     # because a pad or endcap between them would leave a notch under M1.b
@@ -91,45 +90,59 @@ def draw(cell, placement, grid, route, template, out_path):
             if route.nodes.get(other) != net:
                 continue
             (c1, t1) = other
-            shapes["metal1"].insert(_box(xs[column] - half_wire, ys[t] - half_wire, xs[c1] + half_wire, ys[t1] + half_wire))
+            wire(net, _box(xs[column] - half_wire, ys[t] - half_wire, xs[c1] + half_wire, ys[t1] + half_wire))
 
-    # metal2 crossings
+    # metal2 and vias
     rule = template.rule
     half_metal2 = rule["M2.a"] // 2
-    reach_metal2 = rule["V1.a"] // 2 + rule["M2.c1"]
-    for column, low, high in _runs(route.metal2):
-        # a short hop is lengthened at both ends to reach M2.d
-        length = ys[high] - ys[low] + 2 * reach_metal2
-        short = max(0, -(-rule["M2.d"] * 1000 // rule["M2.a"]) - length)
-        grow = (short + 9) // 10 * 5
-        shapes["metal2"].insert(_box(xs[column] - half_metal2, ys[low] - reach_metal2 - grow,
-                                     xs[column] + half_metal2, ys[high] + reach_metal2 + grow))
+    metal2 = {}
+
+    def upper(net, box):
+        metal2.setdefault(net, db.Region()).insert(box)
+
+    for (column, t), net in route.metal2_nodes.items():
+        x, y = xs[column], ys[t]
+        upper(net, _box(x - half_metal2, y - half_metal2, x + half_metal2, y + half_metal2))
+        for other in ((column + 1, t), (column, t + 1)):
+            if route.metal2_nodes.get(other) == net:
+                c1, t1 = other
+                upper(net, _box(x - half_metal2, y - half_metal2, xs[c1] + half_metal2, ys[t1] + half_metal2))
     half_via = rule["V1.a"] // 2
     for column, t in route.vias:
         x, y = xs[column], ys[t]
+        net = route.nodes[(column, t)]
         shapes["via1"].insert(_box(x - half_via, y - half_via, x + half_via, y + half_via))
         reach = half_via + rule["M2.c1"]
-        shapes["metal2"].insert(_box(x - half_metal2, y - reach, x + half_metal2, y + reach))
+        upper(net, _box(x - half_metal2, y - reach, x + half_metal2, y + reach))
         reach = half_via + rule["V1.c1"]
-        shapes["metal1"].insert(_box(x - reach, y - half_via - rule["V1.c"], x + reach, y + half_via + rule["V1.c"]))
+        wire(net, _box(x - reach, y - half_via - rule["V1.c"], x + reach, y + half_via + rule["V1.c"]))
+    for net, region in sorted(metal2.items()):
+        shapes["metal2"].insert(close_notches(region, rule["M2.b"]))
 
     # gate contacts
-    lengths = {slot["x"]: slot["l"] for slot in placement.slots}
     for column, t in route.contacts:
         x, y = xs[column], ys[t]
+        net = grid.gates[column]
         shapes["cont"].insert(_box(x - half_contact, y - half_contact, x + half_contact, y + half_contact))
         if (column, t) in wide:
-            shapes["metal1"].insert(_box(x - reach_wide, y - half_wire, x + reach_wide, y + half_wire))
+            wire(net, _box(x - reach_wide, y - half_wire, x + reach_wide, y + half_wire))
         else:
-            shapes["metal1"].insert(_box(x - half_wire, y - half_wire - endcap, x + half_wire, y + half_wire + endcap))
-        poly_half = max(lengths[x] // 2, half_pad)
+            wire(net, _box(x - half_wire, y - half_wire - endcap, x + half_wire, y + half_wire + endcap))
+        line = grid.polys[column]
+        poly_half = max((line[2] - line[0]) // 2, half_pad)
         shapes["gatpoly"].insert(_box(x - poly_half, y - half_pad, x + poly_half, y + half_pad))
-        line = next(box for box in grid.polys if box[0] + box[2] == 2 * x)
         shapes["gatpoly"].insert(_box(line[0], min(y, line[1]), line[2], max(y, line[3])))
+
+    # pads of one gate on neighbouring tracks are merged, as their gap is under Gat.b
     for (c0, t0), (c1, t1) in zip(route.contacts, route.contacts[1:]):
-        if c0 == c1 and t1 == t0 + 1:
-            x = xs[c0]
-            shapes["metal1"].insert(_box(x - half_wire, ys[t0], x + half_wire, ys[t1]))
+        if c0 == c1 and ys[t1] - ys[t0] - 2 * half_pad < template.rule["Gat.b"]:
+            line = grid.polys[c0]
+            poly_half = max((line[2] - line[0]) // 2, half_pad)
+            shapes["gatpoly"].insert(_box(xs[c0] - poly_half, ys[t0], xs[c0] + poly_half, ys[t1]))
+
+    # each net's Metal1, with gaps and notches under M1.b inside the net filled
+    for net, region in sorted(metal1.items()):
+        shapes["metal1"].insert(close_notches(region, template.rule["M1.b"]))
 
     # pins and node labels
     text_size = 200
@@ -153,16 +166,18 @@ def draw(cell, placement, grid, route, template, out_path):
     return layout
 
 
-def _runs(metal2):
-    """Vertical Metal2 runs as (column, lowest track, highest track)."""
-    spans = sorted((c0, min(t0, t1), max(t0, t1)) for ((c0, t0), (c1, t1)) in metal2)
-    runs = []
-    for column, low, high in spans:
-        if runs and runs[-1][0] == column and runs[-1][2] == low:
-            runs[-1][2] = high
-        else:
-            runs.append([column, low, high])
-    return runs
+def close_notches(region, space):
+    """Fill every gap narrower than the space rule between parts of one net."""
+    merged = region.merged()
+    for _ in range(3):
+        pairs = merged.space_check(space, False, db.Metrics.Projection)
+        if pairs.is_empty():
+            break
+        for pair in pairs.each():
+            box = pair.bbox()
+            merged.insert(db.Box(box.left // 5 * 5, box.bottom // 5 * 5, -(-box.right // 5) * 5, -(-box.top // 5) * 5))
+        merged = merged.merged()
+    return merged
 
 
 def _label(shapes, text, point, size):

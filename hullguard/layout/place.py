@@ -1,11 +1,17 @@
 import math
+import random
 import time
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
 SEED = 7
-STEP_TIME = 20.0
+WIDTH_TIME = 30.0
+SPACING_TIME = 10.0
+SPREAD_TIME = 10.0
+HINT_ORDERS = 400
+ALIGN_WEIGHT = 3
+CROWD_WEIGHT = 2
 
 
 class PlaceError(Exception):
@@ -22,27 +28,52 @@ class Device:
     w: int
     l: int
     parent: str
+    span: int = 1
+
+    def net_at(self, side, flipped):
+        """Net on the left or right diffusion of the device."""
+        if side == "left":
+            return self.drain if flipped else self.source
+        return self.source if flipped else self.drain
+
+
+@dataclass
+class Slot:
+    """One gate column: a PMOS, an NMOS or both on one poly line."""
+    x: int
+    l: int
+    p: str = None
+    n: str = None
+
+    def device(self, kind):
+        return self.p if kind == "p" else self.n
 
 
 @dataclass
 class Placement:
     cell: str
     devices: dict
-    slots: list
-    shared: list
+    starts: dict
     flips: dict
-    width: int
+    steps: int
     sites: int
     bound: int
     status: str
+    slots: list = field(default_factory=list)
     pairs: dict = field(default_factory=dict)
     seconds: float = 0.0
     deterministic: float = 0.0
     attempt: int = 1
+    hint_sites: int = 0
 
     @property
     def gap(self):
         return self.sites - self.bound
+
+    def shared(self, kind):
+        """Neighbouring devices of one row that share a diffusion contact."""
+        row = sorted((self.starts[d.name], d) for d in self.devices.values() if d.kind == kind)
+        return [first[0] + first[1].span == second[0] for first, second in zip(row, row[1:])]
 
 
 def fingers(cell, template):
@@ -65,199 +96,289 @@ def fingers(cell, template):
         for index in range(count):
             name = transistor.name if count == 1 else f"{transistor.name}_f{index}"
             devices.append(Device(name, transistor.kind, transistor.drain, transistor.gate,
-                                  transistor.source, part, transistor.l_nm, transistor.name))
+                                  transistor.source, part, transistor.l_nm, transistor.name,
+                                  template.half_span(transistor.l_nm)))
     return devices
+
+
+def row_bound(devices):
+    """Least last contact step (in slots) that the devices of the fuller row allow."""
+    return max(sum(d.span for d in devices if d.kind == kind) for kind in ("p", "n"))
 
 
 def width_bound(devices, template):
     """Least cell width (nm) that the column count allows."""
-    reach = template.contact_reach
-    total = {}
-    for device in devices:
-        total[device.kind] = total.get(device.kind, 0) + device.l + 2 * template.gate_to_contact(device.l)
-    return 2 * (template.margin + reach) + max(total.values())
+    return template.width_of(2 * row_bound(devices))
 
 
 def row_top(device, template):
-    if device.kind == "n":
-        return template.nmos_bottom, template.nmos_bottom + device.w
-    return template.pmos_top - device.w, template.pmos_top
+    return template.row_extent(device.kind, device.w)
+
+
+def poly_space(first, second, template):
+    """Least slot distance between gate lines of different rows that cannot share one line."""
+    return math.ceil((first.l / 2 + second.l / 2 + template.rule["Gat.b"]) / (2 * template.lattice))
+
+
+def share_poly(first, second):
+    return first.gate == second.gate and first.l == second.l
+
+
+class Geometry:
+    """Diffusion pieces of a device as linear functions of its start slot and flip."""
+
+    def __init__(self, template):
+        self.template = template
+        self.u = template.lattice
+
+    def length(self, device):
+        return device.span * self.u - device.l // 2 + self.template.contact_reach
+
+    def piece_low(self, device, start, side):
+        template = self.template
+        if side == "left":
+            return template.origin + 2 * self.u * start - template.contact_reach
+        return template.origin + (2 * start + device.span) * self.u + device.l // 2
+
+    def terms(self, device, terminal):
+        """(constant, slope on start, slope on flip) of a piece's low edge."""
+        left = self.piece_low(device, 0, "left")
+        right = self.piece_low(device, 0, "right")
+        if terminal == "drain":
+            return right, 2 * self.u, left - right
+        return left, 2 * self.u, right - left
+
+    def vertical_gap(self, first, second):
+        low_a, top_a = row_top(first, self.template)
+        low_b, top_b = row_top(second, self.template)
+        return max(0, low_b - top_a, low_a - top_b)
+
+
+def terminals(devices, net):
+    found = []
+    for index, device in enumerate(devices):
+        if device.drain == net:
+            found.append((index, "drain"))
+        if device.source == net:
+            found.append((index, "source"))
+    return found
+
+
+def pair_terms(devices, pairs, d_min, geometry):
+    """Every piece pair of every sensitive pair, with the x distance it needs."""
+    terms = []
+    for first, second in pairs:
+        found_a, found_b = terminals(devices, first), terminals(devices, second)
+        if not found_a or not found_b:
+            raise PlaceError(f"pair {first}-{second} has a node with no diffusion")
+        for a, side_a in found_a:
+            for b, side_b in found_b:
+                gap_y = geometry.vertical_gap(devices[a], devices[b])
+                if a == b:
+                    terms.append((a, side_a, b, side_b, gap_y, None))
+                    continue
+                if gap_y >= d_min:
+                    continue
+                need = d_min if gap_y == 0 else math.ceil(math.sqrt(d_min ** 2 - gap_y ** 2))
+                terms.append((a, side_a, b, side_b, gap_y, need))
+    return terms
 
 
 class Model:
-    def __init__(self, devices, template, pairs=(), d_min=0, cuts=(), supplies=()):
+    def __init__(self, devices, template, pairs=(), d_min=0, cuts=(), limit_steps=None, supplies=(), spread=False):
         self.devices = devices
         self.template = template
+        geometry = self.geometry = Geometry(template)
         model = self.model = cp_model.CpModel()
         count = len(devices)
-        slots = range(count)
-        rows = {"p": [i for i, d in enumerate(devices) if d.kind == "p"],
-                "n": [i for i, d in enumerate(devices) if d.kind == "n"]}
-        nets = sorted({d.drain for d in devices} | {d.source for d in devices})
-        net_id = {net: i for i, net in enumerate(nets)}
-        none_right, none_left = len(nets), len(nets) + 1
-        reach = template.contact_reach
-        brk = template.break_extra
-        margin = template.margin
-        big = 2 * (margin + reach) + sum(d.l + 2 * template.gate_to_contact(d.l) + brk for d in devices)
+        rows = self.rows = {kind: [i for i, d in enumerate(devices) if d.kind == kind] for kind in ("p", "n")}
+        span = limit_steps or sum(d.span + 1 for d in devices)
+        self.bound_steps = row_bound(devices)
+        if span < self.bound_steps:
+            raise PlaceError("the slot limit is under the row bound")
 
-        # slot assignment
-        a = self.a = [[model.NewBoolVar(f"a{t}_{j}") for j in slots] for t in range(count)]
-        for t in range(count):
-            model.AddExactlyOne(a[t])
-        for members in rows.values():
-            for j in slots:
-                model.AddAtMostOne(a[t][j] for t in members)
-        for p in rows["p"]:
-            for n in rows["n"]:
-                if devices[p].gate != devices[n].gate or devices[p].l != devices[n].l:
-                    for j in slots:
-                        model.AddBoolOr([a[p][j].Not(), a[n][j].Not()])
+        # start slot and flip of each device
+        start = self.start = [model.NewIntVar(0, span - d.span, f"a_{d.name}") for d in devices]
+        flip = self.flip = [model.NewBoolVar(f"f_{d.name}") for d in devices]
+        end = self.end = model.NewIntVar(self.bound_steps, span, "end")
+        for i, d in enumerate(devices):
+            model.Add(end >= start[i] + d.span)
+        for kind, members in rows.items():
+            model.AddNoOverlap([model.NewFixedSizeIntervalVar(start[i], devices[i].span, f"i_{devices[i].name}")
+                                for i in members])
 
-        occupied = {r: [model.NewBoolVar(f"o{r}{j}") for j in slots] for r in rows}
-        for r, members in rows.items():
-            for j in slots:
-                model.Add(occupied[r][j] == sum(a[t][j] for t in members))
-        used = self.used = [model.NewBoolVar(f"u{j}") for j in slots]
-        for j in slots:
-            model.AddMaxEquality(used[j], [occupied["p"][j], occupied["n"][j]])
-            if j + 1 < count:
-                model.Add(used[j] >= used[j + 1])
-        flip = self.flip = [model.NewBoolVar(f"f{t}") for t in range(count)]
+        # spread: every device starts on an even slot, so no two share a diffusion
+        # and an empty gate column lies between neighbours for the router
+        if spread:
+            for i, d in enumerate(devices):
+                half = model.NewIntVar(0, span, f"h_{d.name}")
+                model.Add(start[i] == 2 * half)
+        self.sites_low = template.sites_for(2 * self.bound_steps)
+        sites = self.sites = model.NewIntVar(self.sites_low, template.sites_for(2 * span), "sites")
+        model.Add(sites * template.site >= template.width_of(0) + 2 * template.lattice * end)
 
-        # facing nets and shared diffusions
-        right = {r: [model.NewIntVar(0, none_left, f"r{r}{j}") for j in slots] for r in rows}
-        left = {r: [model.NewIntVar(0, none_left, f"l{r}{j}") for j in slots] for r in rows}
-        for r, members in rows.items():
-            for j in slots:
-                for t in members:
-                    device = devices[t]
-                    model.Add(right[r][j] == net_id[device.drain]).OnlyEnforceIf([a[t][j], flip[t].Not()])
-                    model.Add(right[r][j] == net_id[device.source]).OnlyEnforceIf([a[t][j], flip[t]])
-                    model.Add(left[r][j] == net_id[device.source]).OnlyEnforceIf([a[t][j], flip[t].Not()])
-                    model.Add(left[r][j] == net_id[device.drain]).OnlyEnforceIf([a[t][j], flip[t]])
-                model.Add(right[r][j] == none_right).OnlyEnforceIf(occupied[r][j].Not())
-                model.Add(left[r][j] == none_left).OnlyEnforceIf(occupied[r][j].Not())
-        share = self.share = []
-        for j in range(count - 1):
-            fits = []
-            for r in rows:
-                same = model.NewBoolVar("")
-                model.Add(right[r][j] == left[r][j + 1]).OnlyEnforceIf(same)
-                model.Add(right[r][j] != left[r][j + 1]).OnlyEnforceIf(same.Not())
-                empty = model.NewBoolVar("")
-                model.AddBoolAnd([occupied[r][j].Not(), occupied[r][j + 1].Not()]).OnlyEnforceIf(empty)
-                model.AddBoolOr([occupied[r][j], occupied[r][j + 1]]).OnlyEnforceIf(empty.Not())
-                fit = model.NewBoolVar("")
-                model.AddBoolOr([same, empty]).OnlyEnforceIf(fit)
-                model.AddBoolAnd([same.Not(), empty.Not()]).OnlyEnforceIf(fit.Not())
-                fits.append(fit)
-            both = model.NewBoolVar(f"s{j}")
-            model.AddBoolAnd(fits).OnlyEnforceIf(both)
-            model.AddBoolOr([f.Not() for f in fits]).OnlyEnforceIf(both.Not())
-            share.append(both)
+        # touching devices of a row share their contact, so the facing nets must agree
+        self.touch = {}
+        for kind, members in rows.items():
+            for i in members:
+                for j in members:
+                    if i == j:
+                        continue
+                    d, e = devices[i], devices[j]
+                    allowed = [(fd, fe) for fd in (False, True) for fe in (False, True)
+                               if d.net_at("right", fd) == e.net_at("left", fe)]
+                    if not allowed:
+                        model.Add(start[j] != start[i] + d.span)
+                        continue
+                    touch = self.touch[i, j] = model.NewBoolVar(f"t_{d.name}_{e.name}")
+                    model.Add(start[j] == start[i] + d.span).OnlyEnforceIf(touch)
+                    model.Add(start[j] != start[i] + d.span).OnlyEnforceIf(touch.Not())
+                    for fd in (False, True):
+                        for fe in (False, True):
+                            if (fd, fe) not in allowed:
+                                model.AddBoolOr([touch.Not(), flip[i] if not fd else flip[i].Not(),
+                                                 flip[j] if not fe else flip[j].Not()])
 
-        # slot geometry in nm
-        half = [model.NewIntVar(0, max(d.l for d in devices), f"h{j}") for j in slots]
-        reach_gate = [model.NewIntVar(0, big, f"g{j}") for j in slots]
-        for j in slots:
-            model.AddMaxEquality(half[j], [sum(a[t][j] * (devices[t].l // 2) for t in members) for members in rows.values()])
-            model.AddMaxEquality(reach_gate[j], [sum(a[t][j] * template.gate_to_contact(devices[t].l) for t in members)
-                                                 for members in rows.values()])
-        x = self.x = [model.NewIntVar(0, big, f"x{j}") for j in slots]
-        model.Add(x[0] == margin + reach + reach_gate[0] + half[0])
-        for j in range(count - 1):
-            step = reach_gate[j] + reach_gate[j + 1] + half[j] + half[j + 1]
-            model.Add(x[j + 1] == x[j] + step).OnlyEnforceIf([used[j + 1], share[j]])
-            model.Add(x[j + 1] == x[j] + step + brk).OnlyEnforceIf([used[j + 1], share[j].Not()])
-            model.Add(x[j + 1] == x[j]).OnlyEnforceIf(used[j + 1].Not())
-        width = self.width = model.NewIntVar(0, big, "width")
-        for j in slots:
-            model.Add(width >= x[j] + half[j] + reach_gate[j] + reach + margin).OnlyEnforceIf(used[j])
-        self.bound_sites = math.ceil(width_bound(devices, template) / template.site)
-        sites = self.sites = model.NewIntVar(self.bound_sites, big // template.site + 1, "sites")
-        model.Add(sites * template.site >= width)
-
-        # device centres
-        position = self.position = [model.NewIntVar(0, big, f"p{t}") for t in range(count)]
-        for t in range(count):
-            for j in slots:
-                model.Add(position[t] == x[j]).OnlyEnforceIf(a[t][j])
-
-        # sensitive pairs
-        self.spacing = None
-        terms = []
-        for first, second in pairs:
-            for ta, side_a in self._terminals(first):
-                for tb, side_b in self._terminals(second):
-                    terms.append((ta, side_a, tb, side_b))
-        if terms:
-            least = self.spacing = model.NewIntVar(-big, big, "least")
-            for ta, side_a, tb, side_b in terms:
-                lo_a, hi_a = self._region(ta, side_a, big)
-                lo_b, hi_b = self._region(tb, side_b, big)
-                gap_x = model.NewIntVar(-big, big, "")
-                model.AddMaxEquality(gap_x, [lo_b - hi_a, lo_a - hi_b])
-                da, db = devices[ta], devices[tb]
-                if da.kind == db.kind:
-                    model.Add(gap_x >= d_min)
-                    model.Add(least <= gap_x)
+        # gate lines of the two rows: one line only for one gate net
+        self.cross = {}
+        self.same = {}
+        for i in rows["p"]:
+            for j in rows["n"]:
+                p, n = devices[i], devices[j]
+                gate_p = start[i] + (p.span - 1) // 2
+                gate_n = start[j] + (n.span - 1) // 2
+                space = poly_space(p, n, template)
+                if space == 1:
+                    if not share_poly(p, n):
+                        model.Add(gate_p != gate_n)
+                    continue
+                order = self.cross[i, j] = model.NewBoolVar(f"c_{p.name}_{n.name}")
+                apart = [order]
+                if share_poly(p, n):
+                    same = self.same[i, j] = model.NewBoolVar(f"s_{p.name}_{n.name}")
+                    model.Add(gate_p == gate_n).OnlyEnforceIf(same)
+                    apart = [order, same.Not()]
+                    model.Add(gate_p - gate_n >= space).OnlyEnforceIf([order.Not(), same.Not()])
                 else:
-                    low_a, top_a = row_top(da, template)
-                    low_b, top_b = row_top(db, template)
-                    gap_y = max(low_b - top_a, low_a - top_b)
-                    if gap_y < d_min:
-                        model.Add(gap_x >= math.ceil(math.sqrt(d_min ** 2 - gap_y ** 2)))
-                    either = model.NewIntVar(-big, big, "")
-                    model.AddMaxEquality(either, [gap_x, gap_y])
-                    model.Add(least <= either)
+                    model.Add(gate_p - gate_n >= space).OnlyEnforceIf(order.Not())
+                model.Add(gate_n - gate_p >= space).OnlyEnforceIf(apart)
 
-        # spread of every net, for the last solve
+        # sensitive pairs: every diffusion piece of one node d_min from every piece of the other
+        self.spacing = None
+        self.order = {}
+        terms = self.terms = pair_terms(devices, pairs, d_min, geometry)
+        if terms:
+            least = self.spacing = model.NewIntVar(0, template.width_of(2 * span), "least")
+            for number, (a, side_a, b, side_b, gap_y, need) in enumerate(terms):
+                if need is None:
+                    # both nodes on one device: the gate length apart
+                    if devices[a].l < d_min:
+                        model.AddBoolOr([])
+                    model.Add(least <= devices[a].l)
+                    continue
+                low_a = self.low(a, side_a)
+                low_b = self.low(b, side_b)
+                high_a = low_a + geometry.length(devices[a])
+                high_b = low_b + geometry.length(devices[b])
+                order = self.order[number] = model.NewBoolVar(f"o{number}")
+                model.Add(low_b - high_a >= need).OnlyEnforceIf(order)
+                model.Add(low_a - high_b >= need).OnlyEnforceIf(order.Not())
+                if gap_y == 0:
+                    model.Add(least <= low_b - high_a).OnlyEnforceIf(order)
+                    model.Add(least <= low_a - high_b).OnlyEnforceIf(order.Not())
+                else:
+                    # a tangent of the distance, exact where the x gap is at its least
+                    model.Add(least * d_min <= need * (low_b - high_a) + gap_y * gap_y).OnlyEnforceIf(order)
+                    model.Add(least * d_min <= need * (low_a - high_b) + gap_y * gap_y).OnlyEnforceIf(order.Not())
+
+        # devices of both rows on one gate line need one gate contact between them
+        self.aligned = []
+        for i in rows["p"]:
+            for j in rows["n"]:
+                if share_poly(devices[i], devices[j]) and (i, j) not in self.cross:
+                    together = model.NewBoolVar(f"g_{devices[i].name}_{devices[j].name}")
+                    model.Add(start[i] == start[j]).OnlyEnforceIf(together)
+                    self.aligned.append(together)
+        for (i, j), same in self.same.items():
+            self.aligned.append(same)
+
+        # spread of every signal net
         spread = []
-        for net in sorted({n for d in devices for n in (d.drain, d.gate, d.source)}):
-            members = [t for t, d in enumerate(devices) if net in (d.drain, d.gate, d.source)]
-            if len(members) < 2 or net in supplies:
+        for net in sorted({n for d in devices for n in (d.drain, d.gate, d.source)} - set(supplies)):
+            members = [i for i, d in enumerate(devices) if net in (d.drain, d.gate, d.source)]
+            if len(members) < 2:
                 continue
-            low = model.NewIntVar(0, big, "")
-            high = model.NewIntVar(0, big, "")
-            model.AddMinEquality(low, [position[t] for t in members])
-            model.AddMaxEquality(high, [position[t] for t in members])
+            low = model.NewIntVar(0, span, "")
+            high = model.NewIntVar(0, span, "")
+            model.AddMinEquality(low, [start[i] for i in members])
+            model.AddMaxEquality(high, [start[i] + devices[i].span for i in members])
             spread.append(high - low)
-        self.wirelength = sum(spread)
+        self.wirelength = sum(spread) if spread else 0
 
         # placements already rejected by the router
         for cut in cuts:
             literals = []
-            for t, device in enumerate(devices):
-                literals.append(a[t][cut["slot"][device.name]].Not())
-                literals.append(flip[t] if not cut["flip"][device.name] else flip[t].Not())
+            for i, d in enumerate(devices):
+                same = model.NewBoolVar("")
+                model.Add(start[i] == cut["start"][d.name]).OnlyEnforceIf(same)
+                model.Add(start[i] != cut["start"][d.name]).OnlyEnforceIf(same.Not())
+                literals.append(same.Not())
+                literals.append(flip[i] if not cut["flip"][d.name] else flip[i].Not())
             model.AddBoolOr(literals)
 
-    def _terminals(self, net):
+    def crowding(self):
+        """Gate lines of different nets in neighbouring slots, which crowd the gate contacts."""
+        model, devices = self.model, self.devices
         found = []
-        for t, device in enumerate(self.devices):
-            if device.drain == net:
-                found.append((t, "drain"))
-            if device.source == net:
-                found.append((t, "source"))
-        return found
+        for i in range(len(devices)):
+            for j in range(i + 1, len(devices)):
+                if devices[i].gate == devices[j].gate:
+                    continue
+                gate_i = self.start[i] + (devices[i].span - 1) // 2
+                gate_j = self.start[j] + (devices[j].span - 1) // 2
+                apart = model.NewIntVar(0, 2 * len(devices) + 8, "")
+                model.AddAbsEquality(apart, gate_i - gate_j)
+                near = model.NewBoolVar("")
+                model.Add(apart == 1).OnlyEnforceIf(near)
+                model.Add(apart != 1).OnlyEnforceIf(near.Not())
+                found.append(near)
+        return sum(found)
 
-    def _region(self, t, side, big):
-        """x range of one source or drain piece: gate edge to diffusion end."""
-        model = self.model
-        device = self.devices[t]
-        half = device.l // 2
-        extent = self.template.gate_to_contact(device.l) + self.template.contact_reach
-        lo = model.NewIntVar(-big, big, "")
-        hi = model.NewIntVar(-big, big, "")
-        on_right = self.flip[t].Not() if side == "drain" else self.flip[t]
-        on_left = self.flip[t] if side == "drain" else self.flip[t].Not()
-        centre = self.position[t]
-        model.Add(lo == centre + half).OnlyEnforceIf(on_right)
-        model.Add(hi == centre + half + extent).OnlyEnforceIf(on_right)
-        model.Add(hi == centre - half).OnlyEnforceIf(on_left)
-        model.Add(lo == centre - half - extent).OnlyEnforceIf(on_left)
-        return lo, hi
+    def low(self, index, terminal):
+        constant, per_start, per_flip = self.geometry.terms(self.devices[index], terminal)
+        return constant + per_start * self.start[index] + per_flip * self.flip[index]
+
+    def hint(self, starts, flips):
+        """Give CP-SAT a whole assignment, derived literals included."""
+        model, devices = self.model, self.devices
+        model.ClearHints()
+        for i, d in enumerate(devices):
+            model.AddHint(self.start[i], starts[d.name])
+            model.AddHint(self.flip[i], flips[d.name])
+        for (i, j), touch in self.touch.items():
+            model.AddHint(touch, starts[devices[j].name] == starts[devices[i].name] + devices[i].span)
+        for (i, j), order in self.cross.items():
+            gate_p = starts[devices[i].name] + (devices[i].span - 1) // 2
+            gate_n = starts[devices[j].name] + (devices[j].span - 1) // 2
+            model.AddHint(order, gate_n > gate_p)
+            if (i, j) in self.same:
+                model.AddHint(self.same[i, j], gate_n == gate_p)
+        for number, order in self.order.items():
+            a, side_a, b, side_b, _, _ = self.terms[number]
+            low_a = self.geometry.piece_low(devices[a], starts[devices[a].name], _side(side_a, flips[devices[a].name]))
+            low_b = self.geometry.piece_low(devices[b], starts[devices[b].name], _side(side_b, flips[devices[b].name]))
+            model.AddHint(order, low_b > low_a)
+
+    def values(self, solver):
+        starts = {d.name: solver.Value(self.start[i]) for i, d in enumerate(self.devices)}
+        flips = {d.name: bool(solver.Value(self.flip[i])) for i, d in enumerate(self.devices)}
+        return starts, flips
+
+
+def _side(terminal, flipped):
+    if terminal == "drain":
+        return "left" if flipped else "right"
+    return "right" if flipped else "left"
 
 
 def _solver(seed, limit):
@@ -268,104 +389,288 @@ def _solver(seed, limit):
     return solver
 
 
-def place(cell, template, d_min=2000, limit=STEP_TIME, seed=SEED, cuts=(), pairs=None):
+def place(cell, template, d_min=2000, limit=None, seed=SEED, cuts=(), pairs=None, times=None, wider=0, spread=False):
     devices = fingers(cell, template)
     pairs = cell.pairs if pairs is None else pairs
     d_min = int(round(d_min))
+    supplies = {cell.power, cell.ground}
+    width_time, spacing_time, spread_time = times or (WIDTH_TIME, SPACING_TIME, SPREAD_TIME)
+    if limit is not None:
+        width_time = spacing_time = spread_time = limit
     started = time.process_time()
+    try:
+        terms = pair_terms(devices, pairs, d_min, Geometry(template))
+    except PlaceError as error:
+        raise PlaceError(f"{cell.name}: {error}") from None
 
-    first = Model(devices, template, pairs, d_min, cuts)
+    # constructed first placement, handed to CP-SAT as a hint
+    hint = construct(devices, template, terms, seed, cuts, spread=spread)
+    limit_steps = hint[2] if hint else None
+
+    first = Model(devices, template, pairs, d_min, cuts, limit_steps, supplies, spread)
+    if hint:
+        first.hint(hint[0], hint[1])
     first.model.Minimize(first.sites)
-    solver = _solver(seed, limit)
+    solver = _solver(seed, width_time)
     status = solver.Solve(first.model)
     deterministic = solver.deterministic_time
     if status == cp_model.INFEASIBLE:
         raise PlaceError(f"{cell.name}: the placement model is infeasible")
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        raise PlaceError(f"{cell.name}: no placement found within {limit} deterministic seconds")
+        raise PlaceError(f"{cell.name}: no placement found within {width_time} deterministic seconds")
     sites = solver.Value(first.sites)
-    bound = max(first.bound_sites, math.ceil(solver.BestObjectiveBound() - 1e-6))
+    bound = max(first.sites_low, math.ceil(solver.BestObjectiveBound() - 1e-6))
     optimal = status == cp_model.OPTIMAL
-    chosen, model = solver, first
+    chosen = first.values(solver)
+    least = solver.Value(first.spacing) if first.spacing is not None else None
 
+    # a wider cell, after a route was refused, gives the later solves room to spread
+    if wider:
+        sites += wider
+        limit_steps = max(limit_steps or 0, (sites * template.site - template.width_of(0)) // (2 * template.lattice))
+
+    # widest least pair spacing at that width
     if first.spacing is not None:
-        second = Model(devices, template, pairs, d_min, cuts)
-        second.model.Add(second.sites == sites)
-        for t in range(len(devices)):
-            for j in range(len(devices)):
-                second.model.AddHint(second.a[t][j], solver.Value(first.a[t][j]))
-            second.model.AddHint(second.flip[t], solver.Value(first.flip[t]))
+        second = Model(devices, template, pairs, d_min, cuts, limit_steps, supplies, spread)
+        second.model.Add(second.sites <= sites)
+        second.hint(*chosen)
         second.model.Maximize(second.spacing)
-        solver_two = _solver(seed, limit)
+        solver_two = _solver(seed, spacing_time)
         status_two = solver_two.Solve(second.model)
         deterministic += solver_two.deterministic_time
         if status_two in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            chosen, model = solver_two, second
+            chosen = second.values(solver_two)
+            least = solver_two.Value(second.spacing)
 
-    # last solve: shortest wiring at that width and spacing
-    supplies = {cell.power, cell.ground}
-    third = Model(devices, template, pairs, d_min, cuts, supplies)
-    third.model.Add(third.sites == sites)
-    if model.spacing is not None:
-        third.model.Add(third.spacing >= chosen.Value(model.spacing))
-    for t in range(len(devices)):
-        for j in range(len(devices)):
-            third.model.AddHint(third.a[t][j], chosen.Value(model.a[t][j]))
-        third.model.AddHint(third.flip[t], chosen.Value(model.flip[t]))
-    third.model.Minimize(third.wirelength)
-    solver_three = _solver(seed, limit)
+    # shortest wiring at that width and spacing
+    third = Model(devices, template, pairs, d_min, cuts, limit_steps, supplies, spread)
+    third.model.Add(third.sites <= sites)
+    if least is not None:
+        third.model.Add(third.spacing >= least)
+    third.hint(*chosen)
+    third.model.Minimize(third.wirelength - ALIGN_WEIGHT * sum(third.aligned) + CROWD_WEIGHT * third.crowding())
+    solver_three = _solver(seed, spread_time)
     status_three = solver_three.Solve(third.model)
     deterministic += solver_three.deterministic_time
     if status_three in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        chosen, model = solver_three, third
+        chosen = third.values(solver_three)
 
-    result = _extract(cell.name, devices, template, chosen, model)
+    result = make_placement(cell.name, devices, template, *chosen)
     result.sites = sites
     result.bound = bound
     result.status = "optimal" if optimal else "feasible"
     result.seconds = time.process_time() - started
     result.deterministic = deterministic
-    result.pairs = {f"{a}_{b}": spacing(result, a, b) for a, b in pairs}
+    result.hint_sites = template.sites_for(2 * hint[2]) if hint else 0
+    result.pairs = {f"{a}_{b}": spacing(result, a, b, template) for a, b in pairs}
     return result
 
 
-def _extract(name, devices, template, solver, model):
-    count = len(devices)
-    slots = []
-    flips = {}
-    for t, device in enumerate(devices):
-        flips[device.name] = bool(solver.Value(model.flip[t]))
-    for j in range(count):
-        if not solver.Value(model.used[j]):
-            break
-        slot = {"x": solver.Value(model.x[j]), "p": None, "n": None}
-        for t, device in enumerate(devices):
-            if solver.Value(model.a[t][j]):
-                slot[device.kind] = device.name
-                slot["l"] = device.l
-        slots.append(slot)
-    shared = [bool(solver.Value(model.share[j])) for j in range(len(slots) - 1)]
-    return Placement(name, {d.name: d for d in devices}, slots, shared, flips,
-                     solver.Value(model.width), 0, 0, "")
+def make_placement(name, devices, template, starts, flips):
+    steps = max(starts[d.name] + d.span for d in devices)
+    columns = {}
+    for d in devices:
+        gate = 2 * starts[d.name] + d.span
+        slot = columns.setdefault(gate, Slot(template.column_x(gate), d.l))
+        if slot.device(d.kind) is not None:
+            raise PlaceError(f"{name}: two devices at one gate column")
+        setattr(slot, d.kind, d.name)
+    slots = [columns[gate] for gate in sorted(columns)]
+    return Placement(name, {d.name: d for d in devices}, dict(starts), dict(flips), 2 * steps,
+                     template.sites_for(2 * steps), 0, "", slots)
+
+
+def construct(devices, template, terms, seed, cuts=(), orders=HINT_ORDERS, spread=False):
+    """A legal placement by greedy packing of gate columns, best of a fixed number of orders."""
+    geometry = Geometry(template)
+    columns = _columns(devices, terms)
+    random_order = random.Random(seed)
+    rejected = {_key(cut["start"], cut["flip"]) for cut in cuts}
+    names = {d.name: d for d in devices}
+    pairs = sorted({(devices[a].drain if side_a == "drain" else devices[a].source,
+                     devices[b].drain if side_b == "drain" else devices[b].source)
+                    for a, side_a, b, side_b, _, _ in terms})
+    best = best_rank = None
+    for attempt in range(orders):
+        order = list(range(len(columns)))
+        if attempt:
+            random_order.shuffle(order)
+        packed = _pack(devices, template, geometry, terms, [columns[i] for i in order], spread)
+        if packed is None or _key(*packed[:2]) in rejected:
+            continue
+        if best is not None and packed[2] > best[2]:
+            continue
+        least = least_spacing(make_placement("hint", names.values(), template, *packed[:2]), pairs, template)
+        candidate = rank(packed[2], least)
+        if best is None or candidate < best_rank:
+            best, best_rank = packed, candidate
+    return best
+
+
+def rank(width, least):
+    """Order of preference between placements: narrower first, then wider least pair spacing."""
+    return (width, -least if least is not None else 0)
+
+
+def least_spacing(placement, pairs, template):
+    if not pairs:
+        return None
+    pieces = diffusions(placement, template)
+    by_net = {}
+    for net, _, *box in pieces:
+        by_net.setdefault(net, []).append(box)
+    return min(box_distance(p, q) for a, b in pairs for p in by_net[a] for q in by_net[b])
+
+
+def _key(starts, flips):
+    return tuple(sorted(starts.items())), tuple(sorted(flips.items()))
+
+
+def _columns(devices, terms):
+    """Devices grouped into gate columns: a PMOS and an NMOS on one gate net share one
+    unless they carry the two nodes of a sensitive pair."""
+    apart = {(a, b) for a, _, b, _, _, _ in terms} | {(b, a) for a, _, b, _, _, _ in terms}
+    columns = []
+    waiting = {}
+    for index, d in enumerate(devices):
+        if d.kind == "n":
+            continue
+        waiting.setdefault((d.gate, d.l), []).append(index)
+    for index, d in enumerate(devices):
+        if d.kind != "n":
+            continue
+        partners = [p for p in waiting.get((d.gate, d.l), []) if (p, index) not in apart]
+        if partners:
+            waiting[d.gate, d.l].remove(partners[0])
+            columns.append([partners[0], index])
+        else:
+            columns.append([index])
+    for rest in waiting.values():
+        columns.extend([index] for index in rest)
+    return columns
+
+
+def _pack(devices, template, geometry, terms, columns, spread=False):
+    starts, flips = {}, {}
+    last = {"p": None, "n": None}
+    checks = {}
+    for number, (a, side_a, b, side_b, gap_y, need) in enumerate(terms):
+        if need is None:
+            continue
+        checks.setdefault(a, []).append(number)
+        checks.setdefault(b, []).append(number)
+
+    for column in columns:
+        members = [devices[i] for i in column]
+        span = max(d.span for d in members)
+        # earliest slot: touching or one slot past each row's last device
+        options = []
+        for d in members:
+            previous = last[d.kind]
+            if previous is None:
+                options.append((0, None))
+                continue
+            edge = starts[previous.name] + previous.span
+            facing = previous.net_at("right", flips[previous.name])
+            if facing in (d.source, d.drain) and not spread:
+                options.append((edge, d.drain == facing))
+            else:
+                options.append((edge + 1, None))
+        position = max(option[0] for option in options)
+        if spread:
+            position += position % 2
+        for d, (edge, flipped) in zip(members, options):
+            flips[d.name] = bool(flipped) if (flipped is not None and edge == position) else False
+        while True:
+            gate = position + (span - 1) // 2
+            for d in members:
+                starts[d.name] = gate - (d.span - 1) // 2
+            if _legal(devices, template, geometry, terms, checks, starts, flips, members, last):
+                break
+            position += 2 if spread else 1
+            for d in members:
+                flips[d.name] = False
+        for d in members:
+            last[d.kind] = d
+    steps = max(starts[d.name] + d.span for d in devices)
+    return starts, flips, steps
+
+
+def _legal(devices, template, geometry, terms, checks, starts, flips, members, last):
+    index = {d.name: i for i, d in enumerate(devices)}
+    for d in members:
+        previous = last[d.kind]
+        if previous is not None:
+            edge = starts[previous.name] + previous.span
+            if starts[d.name] < edge:
+                return False
+            if starts[d.name] == edge and previous.net_at("right", flips[previous.name]) != d.net_at("left", flips[d.name]):
+                return False
+        if starts[d.name] < 0:
+            return False
+        # gate lines of the other row
+        gate = starts[d.name] + (d.span - 1) // 2
+        for other in devices:
+            if other.kind == d.kind or other.name not in starts or other in members:
+                continue
+            other_gate = starts[other.name] + (other.span - 1) // 2
+            if share_poly(d, other):
+                continue
+            if abs(gate - other_gate) < poly_space(d, other, template):
+                return False
+        for number in checks.get(index[d.name], ()):
+            a, side_a, b, side_b, gap_y, need = terms[number]
+            if devices[a].name not in starts or devices[b].name not in starts:
+                continue
+            low_a = geometry.piece_low(devices[a], starts[devices[a].name], _side(side_a, flips[devices[a].name]))
+            low_b = geometry.piece_low(devices[b], starts[devices[b].name], _side(side_b, flips[devices[b].name]))
+            high_a = low_a + geometry.length(devices[a])
+            high_b = low_b + geometry.length(devices[b])
+            if max(low_b - high_a, low_a - high_b) < need:
+                return False
+    return True
+
+
+def device_boxes(placement, template):
+    """Diffusion box of every device as drawn.
+
+    Where a device shares its contact with a neighbour of another width, its
+    diffusion above the neighbour's stops Gat.d short of the neighbour's gate,
+    and only the neighbour's diffusion reaches the full contact reach there."""
+    reach = template.contact_reach
+    rows = {}
+    for device in placement.devices.values():
+        start = placement.starts[device.name]
+        rows.setdefault(device.kind, {}).setdefault(2 * start, []).append(device)
+        rows[device.kind].setdefault(2 * start + 2 * device.span, []).append(device)
+    boxes = {}
+    for device in placement.devices.values():
+        start = placement.starts[device.name]
+        y0, y1 = row_top(device, template)
+        edges = []
+        for column, sign in ((2 * start, -1), (2 * start + 2 * device.span, 1)):
+            distance = reach
+            for other in rows[device.kind][column]:
+                if other is device:
+                    continue
+                low, high = row_top(other, template)
+                if low > y0 or high < y1:
+                    distance = min(reach, template.gate_to_contact(other.l) - template.rule["Gat.d"])
+            edges.append(template.column_x(column) + sign * distance)
+        boxes[device.name] = (edges[0], y0, edges[1], y1)
+    return boxes
 
 
 def diffusions(placement, template):
     """Source and drain pieces as (net, kind, x0, y0, x1, y1), gate edge to diffusion end."""
     pieces = []
-    for slot in placement.slots:
-        for kind in ("p", "n"):
-            name = slot[kind]
-            if name is None:
-                continue
-            device = placement.devices[name]
-            half = device.l // 2
-            extent = template.gate_to_contact(device.l) + template.contact_reach
-            y0, y1 = row_top(device, template)
-            flipped = placement.flips[name]
-            left_net = device.drain if flipped else device.source
-            right_net = device.source if flipped else device.drain
-            pieces.append((left_net, kind, slot["x"] - half - extent, y0, slot["x"] - half, y1))
-            pieces.append((right_net, kind, slot["x"] + half, y0, slot["x"] + half + extent, y1))
+    boxes = device_boxes(placement, template)
+    for device in placement.devices.values():
+        x0, y0, x1, y1 = boxes[device.name]
+        gate = template.column_x(2 * placement.starts[device.name] + device.span)
+        flipped = placement.flips[device.name]
+        pieces.append((device.net_at("left", flipped), device.kind, x0, y0, gate - device.l // 2, y1))
+        pieces.append((device.net_at("right", flipped), device.kind, gate + device.l // 2, y0, x1, y1))
     return pieces
 
 
@@ -375,10 +680,8 @@ def box_distance(first, second):
     return math.hypot(gap_x, gap_y)
 
 
-def spacing(placement, first, second, template=None):
+def spacing(placement, first, second, template):
     """Least edge-to-edge distance (nm) between the diffusions of two nets."""
-    from .template import Template
-    template = template or Template()
     pieces = diffusions(placement, template)
     a = [p[2:] for p in pieces if p[0] == first]
     b = [p[2:] for p in pieces if p[0] == second]
@@ -397,10 +700,10 @@ def pick_least(spacings):
 
 def no_good(placement):
     """Cuts that forbid a placement and its mirror image, which poses the same routing problem."""
-    slots = {n: i for i, s in enumerate(placement.slots) for n in (s["p"], s["n"]) if n}
-    last = len(placement.slots) - 1
-    return [{"slot": slots, "flip": dict(placement.flips)},
-            {"slot": {n: last - i for n, i in slots.items()},
+    end = placement.steps // 2
+    devices = placement.devices
+    return [{"start": dict(placement.starts), "flip": dict(placement.flips)},
+            {"start": {n: end - devices[n].span - s for n, s in placement.starts.items()},
              "flip": {n: not f for n, f in placement.flips.items()}}]
 
 
@@ -412,13 +715,15 @@ def to_json(placement, template):
         "area_um2": round(placement.sites * template.site * template.height / 1e6, 4),
         "bound_sites": placement.bound,
         "gap_sites": placement.gap,
+        "hint_sites": placement.hint_sites,
         "status": placement.status,
         "attempt": placement.attempt,
         "solve_cpu_s": round(placement.seconds, 2),
         "deterministic_s": round(placement.deterministic, 3),
         "pairs_um": {key: round(value / 1000, 3) for key, value in sorted(placement.pairs.items())},
         "least_pair": (lambda item: {"pair": item[0], "um": round(item[1] / 1000, 3)})(pick_least(placement.pairs)) if placement.pairs else None,
-        "slots": placement.slots,
-        "shared": placement.shared,
+        "slots": [{"x": s.x, "l": s.l, "p": s.p, "n": s.n} for s in placement.slots],
+        "shared": {kind: placement.shared(kind) for kind in ("p", "n")},
+        "starts": placement.starts,
         "flips": placement.flips,
     }

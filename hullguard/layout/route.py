@@ -1,19 +1,57 @@
 import time
 from dataclasses import dataclass, field
 
+import klayout.db as db
 import z3
 
-# measured on hg_dly2_1's first placement: Metal1 alone needs 6.2e6 and
-# Metal1 with Metal2 9.3e5; the limit leaves room for larger cells
+from .graph import REACH, RouteError, Unroutable, build_graph, feature_boxes
+from .maze import Maze
+
+# measured on hg_dice_1, see doc/generator.rst
 RESOURCE_LIMIT = 50_000_000
+ROUNDS = 300
+NEGOTIATIONS = 20
 
 
-class RouteError(Exception):
-    """The router could not decide: the build fails."""
+# clauses are built through the C interface: z3's Python layer spends most of
+# a latch's model time checking the sorts of arguments that are all Boolean
+def _array(items):
+    array = (z3.Ast * len(items))()
+    for index, item in enumerate(items):
+        array[index] = item.as_ast()
+    return array
 
 
-class Unroutable(Exception):
-    """This placement has no route: ask the placer for another."""
+def _flat(items):
+    if len(items) == 1 and isinstance(items[0], (list, tuple)):
+        return list(items[0])
+    return list(items)
+
+
+def _or(*items):
+    items = _flat(items)
+    if not items:
+        return z3.BoolVal(False)
+    if len(items) == 1:
+        return items[0]
+    context = items[0].ctx
+    return z3.BoolRef(z3.Z3_mk_or(context.ref(), len(items), _array(items)), context)
+
+
+def _and(*items):
+    items = _flat(items)
+    if len(items) == 1:
+        return items[0]
+    context = items[0].ctx
+    return z3.BoolRef(z3.Z3_mk_and(context.ref(), len(items), _array(items)), context)
+
+
+def _not(item):
+    return z3.BoolRef(z3.Z3_mk_not(item.ctx.ref(), item.as_ast()), item.ctx)
+
+
+def _implies(condition, result):
+    return _or([_not(condition), result])
 
 
 @dataclass
@@ -27,291 +65,463 @@ class Route:
     seconds: float = 0.0
     rlimit: int = 0
     wide: list = field(default_factory=list)
+    rounds: int = 0
+    metal2_nodes: dict = field(default_factory=dict)
+    negotiations: int = 0
+    iterations: int = 0
 
 
-def pin_tracks(grid, template):
-    """Metal2 track positions strictly inside the cell."""
-    found = []
-    x = template.metal2_offset
-    while x < grid.width:
-        if x > 0:
-            found.append(x)
-        x += template.metal2_pitch
-    return found
+class RouteModel:
+    """The z3 encoding of one routing graph."""
 
+    def __init__(self, graph, cell, limit, seed):
+        self.graph = graph
+        self.cell = cell
+        solver = self.solver = z3.SolverFor("QF_FD")
+        solver.set("random_seed", seed)
+        self.limit = int(limit)
+        edges = graph.edges
+        use = self.use = {}
+        for net in graph.nets:
+            for v in sorted(graph.allowed[net]):
+                use[net, v] = z3.Bool(f"u_{net}_{v[0]}_{v[1]}_{v[2]}")
+        take = self.take = {}
+        for net in graph.nets:
+            for number, (a, b) in enumerate(edges):
+                if (net, a) in use and (net, b) in use and graph.fixed.get(number) in (None, net):
+                    take[net, number] = z3.Bool(f"e_{net}_{number}")
+                    solver.add(_implies(take[net, number], _and(use[net, a], use[net, b])))
+        self.vertical = {v: z3.Bool(f"v_{v[1]}_{v[2]}") for v in graph.pads}
 
-def route(grid, cell, template, limit=RESOURCE_LIMIT, seed=0, metal2=False):
-    started = time.process_time()
-    rule = template.rule
-    supplies = {cell.power, cell.ground}
-    xs = [x for x, _ in grid.columns]
-    kinds = [kind for _, kind in grid.columns]
-    ys = grid.tracks
-    track_index = {y: i for i, y in enumerate(ys)}
-    columns = range(len(xs))
-    tracks = range(len(ys))
-    # Metal2 runs up the contact columns only, so a drain can hop over the
-    # wires that cross between the rows
-    upper = [c for c in columns if kinds[c] == "diffusion"] if metal2 else []
+        # one net a node
+        users = {}
+        for (net, v), var in use.items():
+            users.setdefault(v, []).append(var)
+        for v, found in users.items():
+            if len(found) > 1:
+                solver.add(z3.AtMost(*found, 1))
 
-    # graph: Metal1 nodes (1, c, t), Metal2 nodes (2, c, t)
-    nodes = [(1, c, t) for c in columns for t in tracks] + [(2, c, t) for c in upper for t in tracks]
-    edges = []
-    for t in tracks:
-        for c in columns[:-1]:
-            edges.append(((1, c, t), (1, c + 1, t)))
-    for c in columns:
-        if kinds[c] == "diffusion":
-            for t in tracks[:-1]:
-                edges.append(((1, c, t), (1, c, t + 1)))
-    for c in upper:
-        for t in tracks[:-1]:
-            edges.append(((2, c, t), (2, c, t + 1)))
-        for t in tracks:
-            edges.append(((1, c, t), (2, c, t)))
-    incident = {v: [] for v in nodes}
-    for number, (a, b) in enumerate(edges):
-        incident[a].append((number, b))
-        incident[b].append((number, a))
-    edge_index = {edge: number for number, edge in enumerate(edges)}
-
-    # strips, rail straps and the nodes just past a strip's endcap
-    owner = {}
-    fixed_edges = {}
-    strip_ends = []
-    for strip in grid.strips:
-        ts = [track_index[y] for y in strip.tracks]
-        for t in ts:
-            owner[(1, strip.column, t)] = strip.net
-        for t0, t1 in zip(ts, ts[1:]):
-            fixed_edges[edge_index[((1, strip.column, t0), (1, strip.column, t1))]] = strip.net
-        ends = [(ts[-1], ts[-1] + 1)] if strip.kind == "n" else [(ts[0], ts[0] - 1)]
-        if not strip.to_rail:
-            ends.append((ts[0], ts[0] - 1) if strip.kind == "n" else (ts[-1], ts[-1] + 1))
-        for end, beyond in ends:
-            if 0 <= beyond < len(ys):
-                strip_ends.append((strip.net, (1, strip.column, end), (1, strip.column, beyond)))
-        if strip.to_rail:
-            span = range(0, ts[0]) if strip.kind == "n" else range(ts[-1] + 1, len(ys))
-            for t in span:
-                owner[(1, strip.column, t)] = strip.net
-
-    for gate_column, net in grid.gates.items():
-        if net in supplies:
-            raise RouteError(f"{cell.name}: gate at column {gate_column} is tied to {net}, which the router does not do")
-    nets = sorted(({s.net for s in grid.strips} | set(grid.gates.values()) |
-                   {p for p, role in cell.pins.items() if role in ("input", "output")}) - supplies)
-
-    pin_x = pin_tracks(grid, template)
-    half = template.wire // 2
-    pin_edges = [number for number, ((l0, c0, t0), (l1, c1, t1)) in enumerate(edges)
-                 if l0 == l1 == 1 and any(xs[c0] - half <= x <= xs[c1] + half for x in pin_x)]
-
-    solver = z3.Solver()
-    solver.set("rlimit", int(limit))
-    solver.set("random_seed", seed)
-    use = {}
-    for net in nets:
-        for v in nodes:
-            holder = owner.get(v)
-            if holder is not None and holder != net:
+        # strips are terminals, gates need one contact, pins a Metal2 track
+        self.terminal = {net: set() for net in graph.nets}
+        for net, groups in graph.strips.items():
+            if net in graph.supplies:
                 continue
-            use[net, v] = z3.Bool(f"u_{net}_{v[0]}_{v[1]}_{v[2]}")
-    take = {}
-    for net in nets:
-        for number, (a, b) in enumerate(edges):
-            if (net, a) in use and (net, b) in use:
-                holder = fixed_edges.get(number)
-                if holder is not None and holder != net:
-                    continue
-                take[net, number] = z3.Bool(f"e_{net}_{number}")
-                solver.add(z3.Implies(take[net, number], z3.And(use[net, a], use[net, b])))
-
-    def never_both(first, second):
-        for net in nets:
-            for other in nets:
-                if other != net and (net, first) in use and (other, second) in use:
-                    solver.add(z3.Not(z3.And(use[net, first], use[other, second])))
-
-    # one net a node
-    for v in nodes:
-        users = [use[net, v] for net in nets if (net, v) in use]
-        if len(users) > 1:
-            solver.add(z3.AtMost(*users, 1))
-
-    # strips are terminals
-    strip_nodes = {}
-    for strip in grid.strips:
-        if strip.net in supplies:
-            continue
-        for y in strip.tracks:
-            v = (1, strip.column, track_index[y])
-            solver.add(use[strip.net, v])
-            strip_nodes.setdefault(strip.net, set()).add(v)
-    for number, net in fixed_edges.items():
-        if net not in supplies:
-            solver.add(take[net, number])
-
-    # gate contacts
-    candidates = {}
-    pad_reach = template.wire + template.endcap + rule["M1.b"]
-    for gate_column, net in grid.gates.items():
-        places = grid.candidates[gate_column]
-        options = [use[net, (1, gate_column, t)] for t in places if (net, (1, gate_column, t)) in use]
-        if not options:
-            raise Unroutable(f"{cell.name}: no free node for the gate contact of {net} at column {gate_column}")
-        solver.add(z3.Or(options))
-        for t in places:
-            candidates.setdefault(net, set()).add((1, gate_column, t))
-    # a contact at a wire end needs Metal1 past it on two opposite sides: up
-    # and down when the nodes above and below are free, else left and right
-    pad_reach = template.wire + template.endcap + rule["M1.b"]
-
-    def others(v, mine):
-        found = [use[other, v] for other in nets if other != mine and (other, v) in use]
-        return z3.Or(found) if found else z3.BoolVal(False)
-
-    def around(v, vertical):
-        _, c, t = v
-        found = []
-        for dc, dt in (((0, -1), (0, 1)) if vertical else ((-1, 0), (1, 0))):
-            cc, tt = c + dc, t + dt
-            if 0 <= cc < len(xs) and 0 <= tt < len(ys):
-                if abs(xs[cc] - xs[c]) + abs(ys[tt] - ys[t]) < pad_reach:
-                    found.append((1, cc, tt))
-        return found
-
-    pad_choice = {}
-    for gate_column, net in grid.gates.items():
-        for t in grid.candidates[gate_column]:
-            v = (1, gate_column, t)
-            if (net, v) not in use:
-                continue
-            crowded_y = z3.Or([others(w, net) for w in around(v, True)] or [z3.BoolVal(False)])
-            crowded_x = z3.Or([others(w, net) for w in around(v, False)] or [z3.BoolVal(False)])
-            solver.add(z3.Implies(use[net, v], z3.Not(z3.And(crowded_y, crowded_x))))
-            pad_choice[v] = crowded_y
-    for net, end, beyond in strip_ends:
-        crowded_x = z3.Or([others(w, net) for w in around(end, False)] or [z3.BoolVal(False)])
-        blocked = others(beyond, net)
-        if net in supplies:
-            blocked = z3.Or([use[other, beyond] for other in nets if (other, beyond) in use] or [z3.BoolVal(False)])
-            crowded_x = z3.Or([use[other, w] for w in around(end, False) for other in nets if (other, w) in use] or [z3.BoolVal(False)])
-        solver.add(z3.Not(z3.And(blocked, crowded_x)))
-        pad_choice[end] = blocked
-
-    # vias: their Metal1 pad is wider than a wire
-    via_edges = {}
-    for number, (a, b) in enumerate(edges):
-        if a[0] != b[0]:
-            via_edges[number] = a
-    via_x = rule["V1.a"] // 2 + rule["V1.c1"]
-    via_y = rule["V1.a"] // 2 + rule["V1.c"]
-    for number, (_, c, t) in via_edges.items():
-        near = []
-        for dc, dt in ((-1, 0), (1, 0), (0, -1), (0, 1), (-1, -1), (-1, 1), (1, -1), (1, 1)):
-            cc, tt = c + dc, t + dt
-            if not (0 <= cc < len(xs) and 0 <= tt < len(ys)):
-                continue
-            gap_x = max(0, abs(xs[cc] - xs[c]) - via_x - template.wire // 2 - (template.endcap if kinds[cc] == "gate" and dt == 0 else 0))
-            reach_y = template.wire // 2 + (template.endcap if kinds[cc] == "gate" else 0)
-            gap_y = max(0, abs(ys[tt] - ys[t]) - via_y - reach_y)
-            if (gap_x ** 2 + gap_y ** 2) ** 0.5 < rule["M1.b"]:
-                near.append((1, cc, tt))
-        for net in nets:
-            if (net, number) not in take:
-                continue
-            for v in near:
-                for other in nets:
-                    if other != net and (other, v) in use:
-                        solver.add(z3.Not(z3.And(take[net, number], use[other, v])))
-    metal2_reach = rule["V1.a"] // 2 + rule["M2.c1"]
-    for c in upper:
-        for t in tracks[:-1]:
-            if ys[t + 1] - ys[t] < 2 * metal2_reach + rule["M2.b"]:
-                never_both((2, c, t), (2, c, t + 1))
-                never_both((2, c, t + 1), (2, c, t))
-
-    # pins reach a Metal2 track
-    pins = {}
-    for net in nets:
-        if cell.pins.get(net) in ("input", "output"):
-            options = [take[net, number] for number in pin_edges if (net, number) in take]
-            if not options:
-                raise Unroutable(f"{cell.name}: pin {net} can reach no Metal2 track")
-            solver.add(z3.Or(options))
-            pins[net] = True
-
-    # a net with no strip is a gate contact and its wires: two edges at least, to reach M1.d
-    for net in nets:
-        if net not in strip_nodes:
-            edges_of_net = [z3.If(var, 1, 0) for (owner_net, number), var in take.items()
-                            if owner_net == net and edges[number][0][0] == edges[number][1][0] == 1]
-            solver.add(z3.Sum(edges_of_net or [z3.IntVal(0)]) >= 2)
-
-    # connectivity: every used node but one has a neighbour of lower rank on its net
-    count = len(nodes)
-    for net in nets:
-        mine = [v for v in nodes if (net, v) in use]
-        rank = {v: z3.Int(f"r_{net}_{v[0]}_{v[1]}_{v[2]}") for v in mine}
-        root = {v: z3.Bool(f"root_{net}_{v[0]}_{v[1]}_{v[2]}") for v in mine}
-        solver.add(z3.PbEq([(root[v], 1) for v in mine], 1))
+            for members in groups:
+                for v in members:
+                    solver.add(use[net, v])
+                    self.terminal[net].add(v)
+        for number, net in graph.fixed.items():
+            if net not in graph.supplies:
+                solver.add(take[net, number])
+        for net, columns in graph.gates.items():
+            for column, places in columns.items():
+                solver.add(_or([use[net, v] for v in places]))
+                self.terminal[net].update(places)
         pin_ends = {}
-        if net in pins:
-            for number in pin_edges:
-                if (net, number) in take:
-                    for v in edges[number]:
-                        pin_ends.setdefault(v, []).append(take[net, number])
-        for v in mine:
-            solver.add(rank[v] >= 0, rank[v] <= count)
-            solver.add(z3.Implies(root[v], z3.And(use[net, v], rank[v] == 0)))
-            steps = [z3.And(take[net, number], rank[w] < rank[v])
-                     for number, w in incident[v] if (net, number) in take]
-            solver.add(z3.Implies(z3.And(use[net, v], z3.Not(root[v])), z3.Or(steps) if steps else z3.BoolVal(False)))
+        for net, found in graph.pin_edges.items():
+            solver.add(_or([take[net, e] for e in found]))
+            for e in found:
+                for v in edges[e]:
+                    pin_ends.setdefault((net, v), []).append(take[net, e])
 
-            # no dangling wire
-            if v in strip_nodes.get(net, ()) or v in candidates.get(net, ()):
+        # no dead ends: a wire node joins two edges unless it ends a pin
+        for (net, v), var in use.items():
+            if v in self.terminal[net]:
                 continue
-            degree = z3.Sum([z3.If(take[net, number], 1, 0) for number, w in incident[v] if (net, number) in take] or [z3.IntVal(0)])
-            allowed = [degree >= 2]
-            if v in pin_ends:
-                allowed.append(z3.Or(pin_ends[v]))
-            solver.add(z3.Implies(use[net, v], z3.Or(allowed)))
+            degree = [take[net, number] for number, _ in graph.incident[v] if (net, number) in take]
+            allowed = [z3.AtLeast(*degree, 2)] if len(degree) >= 2 else []
+            allowed += pin_ends.get((net, v), [])
+            solver.add(_implies(var, _or(allowed) if allowed else z3.BoolVal(False)))
 
-    answer = solver.check()
-    seconds = time.process_time() - started
-    if answer == z3.unknown:
-        raise RouteError(f"{cell.name}: z3 gave up ({solver.reason_unknown()}) within a resource limit of {limit}")
-    if answer == z3.unsat:
-        raise Unroutable(f"{cell.name}: this placement has no route" + (" with Metal2" if metal2 else " in Metal1"))
+        # metal spaces between nets: a feature at v excludes the features of other nets at w
+        for (first, v), (second, w) in graph.conflicts:
+            here = self.feature(first, v)
+            there = self.feature(second, w)
+            if not here or not there:
+                continue
+            if len({net for net, _ in here} | {net for net, _ in there}) < 2:
+                continue
+            present = _or([literal for _, literal in there]) if len(there) > 1 else there[0][1]
+            mine = dict(there)
+            for net, literal in here:
+                if net in mine:
+                    solver.add(_or(_not(literal), _not(present), mine[net]))
+                else:
+                    solver.add(_or(_not(literal), _not(present)))
 
-    found = solver.model()
+        # corners of one net that need a node between them
+        for first, v, second, w, between_a, between_b in graph.corners:
+            there = dict(self.feature(second, w))
+            for net, literal in self.feature(first, v):
+                if net in there:
+                    joins = [self.base(net, between) for between in (between_a, between_b)
+                             if between in graph.incident]
+                    solver.add(_or([_not(literal), _not(there[net])] + joins))
 
-    def chosen(var):
-        return z3.is_true(found.eval(var, model_completion=True))
+        # vias closer than V1.b, whatever their nets
+        vias = {}
+        for (net, number), var in take.items():
+            a, b = edges[number]
+            if a[0] != b[0]:
+                vias.setdefault(a if a[0] == 1 else b, []).append(var)
+        for first, second in graph.via_pairs:
+            if first in vias and second in vias:
+                solver.add(_not(_and(_or(vias[first]), _or(vias[second]))))
 
-    used = {v: net for (net, v), var in use.items() if chosen(var)}
-    taken = {edges[number]: net for (net, number), var in take.items() if chosen(var)}
-    route_nodes = {(c, t): net for (layer, c, t), net in used.items() if layer == 1}
-    for (layer, c, t), net in owner.items():
-        if net in supplies:
-            route_nodes[(c, t)] = net
-    route_edges = {((a[1], a[2]), (b[1], b[2])): net for (a, b), net in taken.items() if a[0] == b[0] == 1}
-    metal2_edges = {((a[1], a[2]), (b[1], b[2])): net for (a, b), net in taken.items() if a[0] == b[0] == 2}
-    vias = sorted((a[1], a[2]) for (a, b), net in taken.items() if a[0] != b[0])
-    contacts = sorted((c, t) for (layer, c, t), net in used.items()
-                      if layer == 1 and (layer, c, t) in candidates.get(net, ()) and grid.gates.get(c) == net)
-    pin_at = {}
-    for net in pins:
-        for number in pin_edges:
-            if (net, number) in take and chosen(take[net, number]):
-                a, b = edges[number]
-                pin_at[net] = ((a[1], a[2]), (b[1], b[2]))
+    def assume(self, first, free=()):
+        """Assumptions that fix a first route: its nodes and edges used, every other
+        one unused but for the free nodes. Each assumption is named by (used, node)."""
+        assumptions = []
+        named = {}
+        for (net, v), var in self.use.items():
+            wanted = v in first.nodes.get(net, ())
+            if not wanted and v in free:
+                continue
+            literal = var if wanted else _not(var)
+            assumptions.append(literal)
+            named[literal.get_id()] = (wanted, v)
+        for (net, number), var in self.take.items():
+            wanted = number in first.edges.get(net, ())
+            a, b = self.graph.edges[number]
+            if not wanted and (a in free or b in free):
+                continue
+            literal = var if wanted else _not(var)
+            assumptions.append(literal)
+            named[literal.get_id()] = (wanted, a)
+        return assumptions, named
+
+    def hint(self, first):
+        """Start z3's search from a first route."""
+        for (net, v), var in self.use.items():
+            self.solver.set_initial_value(var, z3.BoolVal(v in first.nodes.get(net, ())))
+        for (net, number), var in self.take.items():
+            self.solver.set_initial_value(var, z3.BoolVal(number in first.edges.get(net, ())))
+
+    def base(self, net, v):
+        holder = self.graph.owner.get(v)
+        if holder is not None:
+            return z3.BoolVal(holder == net)
+        return self.use.get((net, v), z3.BoolVal(False))
+
+    def feature(self, kind, v):
+        """(net, literal) for every net that can draw this feature at v."""
+        graph = self.graph
+        if kind in ("base", "base2"):
+            holder = graph.owner.get(v)
+            if holder is not None:
+                return [(holder, z3.BoolVal(True))]
+            return [(net, self.use[net, v]) for net in graph.nets if (net, v) in self.use]
+        if kind in ("padv", "padh"):
+            net = graph.pads[v]
+            present = self.base(net, v)
+            direction = self.vertical[v] if kind == "padv" else _not(self.vertical[v])
+            return [(net, _and(present, direction))]
+        if kind in ("via", "via2"):
+            number = self.via_at(v)
+            return [(net, self.take[net, number]) for net in graph.nets if (net, number) in self.take]
+        raise ValueError(kind)
+
+    def via_at(self, v):
+        for number, other in self.graph.incident[v]:
+            if other[0] != v[0]:
+                return number
+        return None
+
+    def check(self, assumptions=()):
+        # z3 counts resources over the solver's life and applies rlimit to each check
+        remaining = self.limit - self.spent()
+        if remaining <= 0:
+            return z3.unknown
+        self.solver.set("rlimit", remaining)
+        return self.solver.check(*assumptions)
+
+    def spent(self):
+        statistics = self.solver.statistics()
+        for key in statistics.keys():
+            if key == "rlimit count":
+                return int(statistics.get_key_value(key))
+        return 0
+
+
+def components(graph, net, used, taken):
+    """Pieces of one net: nodes joined by taken edges, by neighbouring Metal1
+    nodes (which the drawing joins), by strips and by gate lines."""
+    parent = {v: v for v in used}
+
+    def find(v):
+        while parent[v] != v:
+            parent[v] = parent[parent[v]]
+            v = parent[v]
+        return v
+
+    for number in taken:
+        a, b = graph.edges[number]
+        parent[find(a)] = find(b)
+    for v in used:
+        for _, w in graph.incident[v]:
+            if w in used and w[0] == v[0]:
+                parent[find(v)] = find(w)
+    for places in graph.gates.get(net, {}).values():
+        on = [v for v in places if v in used]
+        for v in on[1:]:
+            parent[find(v)] = find(on[0])
+    found = {}
+    for v in used:
+        found.setdefault(find(v), set()).add(v)
+    return list(found.values())
+
+
+def terminal_pieces(graph, net, pieces, taken):
+    """The pieces that hold a strip, a gate contact or a pin of the net."""
+    strip_nodes = {v for members in graph.strips.get(net, []) for v in members}
+    gate_nodes = {v for places in graph.gates.get(net, {}).values() for v in places}
+    pin_edges = {e for e in graph.pin_edges.get(net, []) if e in taken}
+    pin_nodes = {v for e in pin_edges for v in graph.edges[e]}
+    return [piece for piece in pieces if piece & (strip_nodes | gate_nodes | pin_nodes)]
+
+
+def net_state(model, values, net):
+    used = {v for (owner_net, v), var in model.use.items() if owner_net == net and values(var)}
+    taken = {number for (owner_net, number), var in model.take.items() if owner_net == net and values(var)}
+    return used, taken
+
+
+def connectivity_cuts(model, values):
+    """Clauses that every connected route satisfies and the present answer breaks.
+
+    Pieces with no terminal are left out here: the answer is read back without them."""
+    graph = model.graph
+    cuts = []
+    for net in graph.nets:
+        used, taken = net_state(model, values, net)
+        pieces = terminal_pieces(graph, net, components(graph, net, used, taken), taken)
+        if len(pieces) <= 1:
+            continue
+        strips = graph.strips.get(net, [])
+        columns = graph.gates.get(net, {})
+        for piece in pieces:
+            boundary = []
+            for v in piece:
+                for number, w in graph.incident[v]:
+                    if w in piece:
+                        continue
+                    if w[0] == v[0] and (net, w) in model.use:
+                        boundary.append(model.use[net, w])
+                    elif (net, number) in model.take:
+                        boundary.append(model.take[net, number])
+            for places in columns.values():
+                if any(v in piece for v in places):
+                    boundary += [model.use[net, w] for w in places if w not in piece]
+
+            # a terminal that this piece must reach
+            inside = []
+            outside = [members for members in strips if not any(v in piece for v in members)]
+            if not outside:
+                missing = [places for places in columns.values() if not any(v in piece and v in used for v in places)]
+                pin_inside = [e for e in graph.pin_edges.get(net, [])
+                              if graph.edges[e][0] in piece and graph.edges[e][1] in piece]
+                if missing:
+                    inside = [model.use[net, v] for v in missing[0] if v in piece]
+                elif net in graph.pin_edges and not any(e in taken for e in pin_inside):
+                    inside = [model.take[net, e] for e in pin_inside]
+                else:
+                    continue
+            anchored = any(v in members for members in strips for v in piece)
+            if anchored:
+                cuts.append(_or(boundary + inside) if boundary + inside else z3.BoolVal(False))
+            else:
+                for v in piece:
+                    cuts.append(_or([_not(model.use[net, v])] + boundary + inside))
+    return cuts
+
+
+def kept(model, values):
+    """values() that drops every piece with no terminal, which no net needs."""
+    graph = model.graph
+    dropped = set()
+    for net in graph.nets:
+        used, taken = net_state(model, values, net)
+        pieces = components(graph, net, used, taken)
+        wanted = terminal_pieces(graph, net, pieces, taken)
+        for piece in pieces:
+            if piece not in wanted:
+                dropped.update(model.use[net, v] for v in piece)
+                for number in taken:
+                    if graph.edges[number][0] in piece:
+                        dropped.add(model.take[net, number])
+    dropped_ids = {var.get_id() for var in dropped}
+
+    def filtered(var):
+        if var.get_id() in dropped_ids:
+            return False
+        return values(var)
+    return filtered
+
+
+def area_cuts(model, values, template, with_pieces=False):
+    """Clauses against Metal1 and Metal2 pieces under the least area, M1.d and M2.d."""
+    graph = model.graph
+    least = {1: template.rule["M1.d"] * 1000, 2: template.rule["M2.d"] * 1000}
+    width = {1: template.wire, 2: template.rule["M2.a"]}
+    kinds = {1: ("base", "via"), 2: ("base2", "via2")}
+    boxes = feature_boxes(template)
+    cuts = []
+    small = []
+    holders = {}
+    for (net, v), var in model.use.items():
+        if values(var):
+            holders[v] = net
+    for v, net in graph.owner.items():
+        if net not in graph.supplies:
+            holders[v] = net
+    for net in graph.nets:
+        mine = {v for v, holder in holders.items() if holder == net}
+        # pieces of one layer: neighbouring nodes of one net are drawn joined
+        parent = {v: v for v in mine}
+
+        def find(v):
+            while parent[v] != v:
+                parent[v] = parent[parent[v]]
+                v = parent[v]
+            return v
+
+        for v in mine:
+            for _, w in graph.incident[v]:
+                if w in mine and w[0] == v[0]:
+                    parent[find(v)] = find(w)
+        pieces = {}
+        for v in mine:
+            pieces.setdefault(find(v), set()).add(v)
+        for piece in pieces.values():
+            layer = next(iter(piece))[0]
+            half = width[layer] // 2
+            region = db.Region()
+            for v in piece:
+                x, y = graph.xs[v[1]], graph.ys[v[2]]
+                shapes = [kinds[layer][0]]
+                if layer == 1 and v in graph.pads and graph.pads[v] == net:
+                    shapes.append("padv" if values(model.vertical[v]) else "padh")
+                number = model.via_at(v)
+                if number is not None and (net, number) in model.take and values(model.take[net, number]):
+                    shapes.append(kinds[layer][1])
+                for kind in shapes:
+                    box = boxes[kind]
+                    region.insert(db.Box(x + box[0], y + box[1], x + box[2], y + box[3]))
+                if v in graph.outer:
+                    region.insert(db.Box(x - half, min(y, graph.outer[v]), x + half, max(y, graph.outer[v])))
+                for _, w in graph.incident[v]:
+                    if w in piece and w > v:
+                        wx, wy = graph.xs[w[1]], graph.ys[w[2]]
+                        region.insert(db.Box(min(x, wx) - half, min(y, wy) - half, max(x, wx) + half, max(y, wy) + half))
+            if region.merged().area() >= least[layer]:
+                continue
+            escape = []
+            for v in piece:
+                for number, w in graph.incident[v]:
+                    if w in piece:
+                        continue
+                    if (net, number) in model.take and not values(model.take[net, number]):
+                        escape.append(model.take[net, number])
+                    if w[0] == layer and (net, w) in model.use:
+                        escape.append(model.use[net, w])
+            condition = [_not(model.use[net, v]) for v in piece if (net, v) in model.use]
+            # the other pad direction can give the piece its area
+            for v in piece:
+                if layer == 1 and v in graph.pads and graph.pads[v] == net:
+                    vertical = model.vertical[v]
+                    escape.append(_not(vertical) if values(vertical) else vertical)
+            cuts.append(_or(condition + escape) if condition + escape else z3.BoolVal(False))
+            small.append(piece)
+    return (cuts, small) if with_pieces else cuts
+
+
+def route(grid, cell, template, limit=RESOURCE_LIMIT, seed=0, metal2=False, rounds=ROUNDS, reach=REACH,
+          negotiations=NEGOTIATIONS):
+    """A route in which z3 finds every rule of the cell satisfied.
+
+    With no negotiations z3 searches alone. Otherwise the maze proposes a route
+    for every net and z3 checks it under assumptions: the proposal's nodes and
+    edges are used and all others are not, except near a piece that an area
+    rule wants larger, where z3 may add metal. z3 chooses the pads. A core that
+    names the proposal goes back to the maze as history. When no proposal holds
+    within the fixed count, the placement is refused."""
+    started = time.process_time()
+    graph = build_graph(grid, cell, template, metal2, reach)
+    model = RouteModel(graph, cell, limit, seed)
+    maze = Maze(graph) if negotiations else None
+    rounds_used = 0
+    for negotiation in range(max(1, negotiations)):
+        proposal = maze.run() if maze else None
+        if maze and not proposal.legal:
+            continue
+        if proposal:
+            model.hint(proposal)
+        free = set()
+        while True:
+            rounds_used += 1
+            if rounds_used > rounds:
+                raise RouteError(f"{cell.name}: the route was still open after {rounds} rounds")
+            assumptions, named = model.assume(proposal, free) if proposal else ([], {})
+            answer = model.check(assumptions)
+            if answer == z3.unknown:
+                raise RouteError(f"{cell.name}: z3 gave up ({model.solver.reason_unknown()}) "
+                                 f"within a resource limit of {limit}")
+            if answer == z3.unsat:
+                core = [named[literal.get_id()] for literal in model.solver.unsat_core()] if assumptions else []
+                if not core:
+                    raise Unroutable(f"{cell.name}: this placement has no route" +
+                                     (" with Metal2" if metal2 else " in Metal1"))
+                barred = {v for used, v in core if not used}
+                if barred - free and all(not used for used, _ in core):
+                    free |= barred
+                    continue
+                maze.blame({v for _, v in core})
                 break
-    statistics = solver.statistics()
-    spent = 0
-    for key in statistics.keys():
-        if key == "rlimit count":
-            spent = int(statistics.get_key_value(key))
-    wide = sorted((v[1], v[2]) for v, crowded in pad_choice.items() if chosen(crowded))
-    return Route(route_nodes, route_edges, contacts, pin_at, metal2_edges, vias, seconds, spent, wide)
+            found = model.solver.model()
+
+            def values(var, found=found):
+                return z3.is_true(found.eval(var, model_completion=True))
+
+            cuts = connectivity_cuts(model, values)
+            if not cuts:
+                values = kept(model, values)
+                cuts, small = area_cuts(model, values, template, with_pieces=True)
+                for piece in small:
+                    free |= {w for v in piece for _, w in graph.incident[v]} | piece
+            if not cuts:
+                result = read_route(model, values)
+                result.seconds = time.process_time() - started
+                result.rlimit = model.spent()
+                result.rounds = rounds_used
+                result.negotiations = negotiation + 1 if maze else 0
+                result.iterations = proposal.iterations if proposal else 0
+                return result
+            model.solver.add(*cuts)
+    raise Unroutable(f"{cell.name}: no proposal held within {negotiations} rounds of "
+                     f"{maze.iterations_per_run if maze else 0} maze iterations")
+
+
+def read_route(model, values):
+    graph = model.graph
+    edges = graph.edges
+    used = {v: net for (net, v), var in model.use.items() if values(var)}
+    taken = {edges[number]: net for (net, number), var in model.take.items() if values(var)}
+    nodes = {(c, t): net for (layer, c, t), net in used.items() if layer == 1}
+    for (layer, c, t), net in graph.owner.items():
+        if net in graph.supplies:
+            nodes[(c, t)] = net
+    route_edges = {((a[1], a[2]), (b[1], b[2])): net for (a, b), net in taken.items() if a[0] == b[0] == 1}
+    metal2 = {((a[1], a[2]), (b[1], b[2])): net for (a, b), net in taken.items() if a[0] == b[0] == 2}
+    vias = sorted((a[1], a[2]) for (a, b), net in taken.items() if a[0] != b[0])
+    contacts = sorted((v[1], v[2]) for net, columns in graph.gates.items()
+                      for places in columns.values() for v in places if used.get(v) == net)
+    pins = {}
+    for net, found in graph.pin_edges.items():
+        for number in found:
+            if values(model.take[net, number]):
+                a, b = edges[number]
+                pins[net] = ((a[1], a[2]), (b[1], b[2]))
+                break
+    wide = sorted((v[1], v[2]) for v in graph.pads if not values(model.vertical[v]))
+    upper = {(c, t): net for (layer, c, t), net in used.items() if layer == 2}
+    return Route(nodes, route_edges, contacts, pins, metal2, vias, 0.0, 0, wide, metal2_nodes=upper)

@@ -57,7 +57,7 @@ class Template:
             self.metal2_pitch = nm(tracks["metal2_pitch"])
             self.metal2_offset = nm(tracks["metal2_offset"])
             for name in ("Act.b", "Gat.c", "Gat.d", "Cnt.a", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
-                         "M1.a", "M1.b", "M1.c1", "pSD.c", "pSD.i", "pSD.j", "V1.a", "V1.c", "V1.c1", "M2.a", "M2.b", "M2.c1", "M2.d"):
+                         "M1.a", "M1.b", "M1.c1", "pSD.c", "pSD.i", "pSD.j", "NW.d", "V1.a", "V1.c", "V1.c1", "M2.a", "M2.b", "M2.c1", "M2.d"):
                 self.rule[name]
         except KeyError as error:
             raise TemplateError(f"{path}: missing entry {error}") from None
@@ -74,14 +74,44 @@ class Template:
         self.poly_pad = rule["Cnt.a"] + 2 * rule["Cnt.d"]
         self.wire = rule["M1.a"]
         self.endcap = rule["M1.c1"]
-        self.nmos_max_w = self.psd_pmos[0] - rule["pSD.j"] - self.nmos_bottom
+        # an NMOS diffusion must keep pSD.j from the PMOS pSD and NW.d from the NWell
+        self.nmos_max_w = min(self.psd_pmos[0] - rule["pSD.j"], self.nwell[0] - rule["NW.d"]) - self.nmos_bottom
         self.pmos_max_w = self.pmos_top - (self.psd_pmos[0] + rule["pSD.i"])
         self.min_w = 2 * self.contact_reach
 
-    def gate_to_contact(self, length):
-        """Gate edge to diffusion contact centre for a gate of this length (nm).
+        # columns: gates and diffusion contacts alternate on one lattice of half the
+        # contacted pitch of a minimum gate, contacts on even steps and gates on odd ones
+        self.contact_to_gate = rule["Cnt.f"] + rule["Cnt.a"] // 2
+        self.lattice = (rule["Gat.a"] + 2 * self.contact_to_gate) // 2
+        self.origin = self.margin + self.contact_reach
+        if self.lattice * 2 < self.contact_reach * 2 + rule["Act.b"]:
+            raise TemplateError(f"{path}: a lattice of {self.lattice} nm leaves no diffusion space at a break")
 
-        The contact column sits at least one Metal1 pitch from the gate centre,
-        so a gate contact and a diffusion strip never need a spacing check."""
-        rule = self.rule
-        return max(rule["Cnt.f"] + rule["Cnt.a"] // 2, up5(self.track_pitch - length / 2))
+        # vias and their pads
+        self.via = rule["V1.a"]
+        self.via_pad_metal1 = (self.via + 2 * rule["V1.c1"], self.via + 2 * rule["V1.c"])
+        self.via_pad_metal2 = (rule["M2.a"], self.via + 2 * rule["M2.c1"])
+
+    def half_span(self, length):
+        """Lattice steps from a gate centre to its contacts: the least odd count that keeps Cnt.f."""
+        steps = max(1, math.ceil((length / 2 + self.contact_to_gate) / self.lattice))
+        return steps if steps % 2 else steps + 1
+
+    def gate_to_contact(self, length):
+        """Gate edge to diffusion contact centre (nm) for a gate of this length."""
+        return self.half_span(length) * self.lattice - length // 2
+
+    def column_x(self, step):
+        return self.origin + step * self.lattice
+
+    def width_of(self, steps):
+        """Cell width (nm) whose last contact column is at this lattice step."""
+        return 2 * self.origin + steps * self.lattice
+
+    def sites_for(self, steps):
+        return -(-self.width_of(steps) // self.site)
+
+    def row_extent(self, kind, width):
+        if kind == "n":
+            return self.nmos_bottom, self.nmos_bottom + width
+        return self.pmos_top - width, self.pmos_top

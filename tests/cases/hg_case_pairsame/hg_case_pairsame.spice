@@ -1,0 +1,4 @@
+.subckt hg_case_pairsame Y A VDD VSS
+XP0 Y A VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+XN0 Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+.ends

@@ -1,6 +1,6 @@
 # hullguard
 
-hullguard is a library of upset-hardened latches, delay cells and hold-fix cells for the IHP SG13G2 process. The cells share the row template of sg13g2_stdcell, so they abut the kit's cells and place in the same rows. Every layout is generated from its schematic: transistors are placed with OR-Tools CP-SAT, the wiring is found with z3 and the cell is drawn with klayout.db.
+hullguard is a library of upset-hardened latches, delay cells and hold-fix cells for the IHP SG13G2 process. The cells share the row template of sg13g2_stdcell, so they abut the kit's cells and place in the same rows. Every layout is generated from its schematic: transistors are placed with OR-Tools CP-SAT, the wiring is proposed by a maze router and checked with z3, and the cell is drawn with klayout.db.
 
 ## Use
 
@@ -19,7 +19,7 @@ The kit is found through PDK_ROOT (default /opt/pdk), and every simulation runs 
 |---|---|---|---|---|
 | hg_dly2_1 | delay buffer, two delay units | 9 | 16.33 | sg13g2_dlygate4sd3_1 (16.33 um2) |
 
-The sites and area are those of `make` (build/place/CELL.json and the `signoff run` figure CELL.area_um2). The other cells of the plan are listed in signoff/pending until they are built.
+The sites and area are those of `make` (build/place/CELL.json and the `signoff run` figure CELL.area_um2). The other cells of the plan are listed in signoff/pending until they are built. hg_dice_1 (DICE latch, D GATE Q) has its schematic, cell file and schematic benches, but the generator finds no route for it yet, so it is not in the cell list. `make report` writes report/generator.md, the generator's figures for the cells and the DICE probe in tests/fixtures/dice22.
 
 ## Layout
 
@@ -28,6 +28,7 @@ The sites and area are those of `make` (build/place/CELL.json and the `signoff r
 | cells/CELL/ | schematic, cell file and Verilog behaviour |
 | tech/ | the kit reader and the rule table it generates |
 | hullguard/layout/ | schematic reading, placement, routing, drawing and LEF |
+| tools/ | schematic benches against the kit's cells and the generator report |
 | lef/, verilog/ | committed views, rebuilt and compared by `signoff run` |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/, report/ | documents and short results of the latest run |
