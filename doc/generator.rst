@@ -46,7 +46,7 @@ Routing
 
 The routing graph has a Metal1 node at every column and track, and, where Metal2 is allowed, a Metal2 node at every column and track with a via between them. Each net is confined to the columns between its outermost terminals and four more on each side. The rules that the router enforces are the node conflicts of M1.b, M2.b and the via pads, the line-end extension of M1.c1 at every contact and strip end, V1.b between vias of any nets, the least areas M1.d and M2.d, and a pin on every input and output that includes Metal1 over a Metal2 track of the kit's technology LEF (x = 0.48 um times k).
 
-z3 decides the route. Connectivity is not encoded with ranks. z3 answers on the node and edge choices alone, and each answer is checked for pieces of a net that do not reach all its terminals. Such a piece gets a cut that requires an edge out of it, and z3 is asked again. Pieces too small for M1.d or M2.d get the same kind of cut. The resource limit is 5e7 for every route, counted over all the rounds of one route. unknown fails the build.
+z3 decides the route. Connectivity is not encoded with ranks. z3 answers on the node and edge choices alone, and each answer is checked for pieces of a net that do not reach all its terminals. Such a piece gets a cut that requires an edge out of it, and z3 is asked again. Pieces too small for M1.d or M2.d get the same kind of cut. The resource limit is 5e7 for every route, counted over all the rounds of one route, and unknown fails the build. The limit is the figure at which the first router gave up on the DICE probe. It has not been set from a latch, because no latch routes yet, and hg_dly2_1's route spends about 8e5 of it (report/generator.md).
 
 Every route comes from a negotiated-congestion maze router and a check by z3. The maze routes each net alone by Dijkstra over costs that rise where nets meet, round after round, until no node is shared or too near another net's node or via (at most 60 rounds). z3 then checks the proposal under assumptions: the proposal's nodes and edges are used and all others are not, except around a piece that an area rule wants larger, where z3 may add metal, and z3 chooses the line-end extensions. When z3 finds the proposal illegal, the nodes of its unsat core go back to the maze as congestion history and the maze runs again. When no proposal holds within a fixed count of negotiations, the placement is refused. A proposal is never drawn without z3's sat answer, and z3 does not search for a route on its own, because on a latch such a search ran past the resource limit before it decided.
 

@@ -7,7 +7,7 @@ import z3
 from .graph import REACH, RouteError, Unroutable, build_graph, feature_boxes
 from .maze import Maze
 
-# measured on hg_dice_1, see doc/generator.rst
+# the first router's figure; no latch routes yet to set it from (doc/design_review.rst R17)
 RESOURCE_LIMIT = 50_000_000
 ROUNDS = 300
 NEGOTIATIONS = 20
