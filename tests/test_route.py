@@ -178,3 +178,30 @@ def test_small_piece_may_turn_its_pad(delay, template):
 
     assert solver.check(model.use[net, pad], *others, z3.Not(model.vertical[pad])) == z3.sat
     assert solver.check(model.use[net, pad], *others, model.vertical[pad]) == z3.unsat
+
+
+def test_unrouted_cell_keeps_its_placement_record(tmp_path, monkeypatch):
+    import hullguard.layout.__main__ as command
+
+    def refuse(grid, cell, template, **options):
+        raise Unroutable(f"{cell.name}: refused here")
+
+    monkeypatch.setattr(command, "route", refuse)
+    with pytest.raises(RouteError, match="no route for 5 placements"):
+        command.build("hg_case_inv3", cells=CASES, out=tmp_path)
+
+    record = json.loads((tmp_path / "place" / "hg_case_inv3.json").read_text())
+    assert record["routed"] is False
+    assert record["route_rlimit"] is None
+    assert len(record["attempts"]) == 5
+    assert record["sites"] == record["attempts"][0]["sites"]
+    assert not (tmp_path / "gds").exists()
+
+
+def test_layout_command_writes_lef_under_build(tmp_path):
+    build = tmp_path / "build"
+
+    run = layout("hg_dly2_1", "--build", str(build))
+
+    assert run.returncode == 0, run.stderr
+    assert "MACRO hg_dly2_1" in (build / "lef" / "hg_dly2_1.lef").read_text()

@@ -99,10 +99,6 @@ class Maze:
         return result
 
 
-def first_route(graph, iterations=ITERATIONS):
-    return Maze(graph).run(iterations)
-
-
 def _node_cost(v, busy, near, history, present, beside_vias=0):
     crowd = (v in busy) + sum(w in busy for w in near[v]) + beside_vias
     return ((METAL2_COST if v[0] == 2 else 1.0) + history[v]) * (1 + present * crowd)
@@ -299,26 +295,3 @@ def _complete(graph, net, route):
     if pins and not any(number in route.edges.get(net, ()) for number in pins):
         return False
     return True
-
-
-def corridors(graph, first, radius=2):
-    """Nodes within a few edges of each net's first route, as the net's allowed nodes."""
-    found = {}
-    for net in graph.nets:
-        allowed = graph.allowed[net]
-        reached = set(first.nodes.get(net, ())) & allowed
-        frontier = set(reached)
-        for _ in range(radius):
-            grown = set()
-            for v in frontier:
-                for _, w in graph.incident[v]:
-                    if w in allowed and w not in reached:
-                        grown.add(w)
-            reached |= grown
-            frontier = grown
-        for places in graph.gates.get(net, {}).values():
-            reached.update(v for v in places if v in allowed)
-        for members in graph.strips.get(net, []):
-            reached.update(members)
-        found[net] = reached
-    return found

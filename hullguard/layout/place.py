@@ -106,11 +106,6 @@ def row_bound(devices):
     return max(sum(d.span for d in devices if d.kind == kind) for kind in ("p", "n"))
 
 
-def width_bound(devices, template):
-    """Least cell width (nm) that the column count allows."""
-    return template.width_of(2 * row_bound(devices))
-
-
 def row_top(device, template):
     return template.row_extent(device.kind, device.w)
 
