@@ -1,4 +1,4 @@
-CELLS := hg_dly2_1
+CELLS := hg_dly2_1 hg_dice_1
 PYTHON_BASE ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -49,11 +49,11 @@ build/verilog/%.v: cells/$$*/$$*.v.in
 signoff:
 	signoff run $(CONFIG)
 
-# generator figures of the cells, of hg_dice_1 and of the DICE probe, not part of all; a cell
-# that finds no route still writes its placement record, which the report shows as unrouted
-report: cells
-	-$(PYTHON) -m hullguard.layout hg_dice_1 --build build
-	-$(PYTHON) -m hullguard.layout dice22 --cells tests/fixtures --build build/probe
+# generator figures of the cells and of the DICE probe, not part of all
+build/probe/place/dice22.json: tests/fixtures/dice22/dice22.spice tests/fixtures/dice22/dice22.toml tech/sg13g2_template.toml $(wildcard hullguard/layout/*.py) $(STAMP)
+	$(PYTHON) -m hullguard.layout dice22 --cells tests/fixtures --build build/probe
+
+report: cells build/probe/place/dice22.json
 	$(PYTHON) tools/generator_report.py build/place/hg_dly2_1.json build/place/hg_dice_1.json \
 		build/probe/place/dice22.json --run "make report on $$(git describe --always --dirty), $$(date -u +%F), $$(nproc) cores" > report/generator.md
 

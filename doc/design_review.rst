@@ -13,7 +13,7 @@ The last column names the test or run that covers each finding in the
 repository as it stands. At present the repository holds the rule table reader
 (``tech/read_kit.py``), the layout generator ``hullguard.layout`` with CP-SAT
 placement and z3 routing, and hg_dly2_1 taken through ``signoff run`` in CI.
-hg_dice_1 is built as well, from its schematic and cell file to a generated
+hg_dice_1 is built as well and taken through the same checks, from its schematic and cell file to a generated
 layout, and ``tools/latch_bench.py`` compares its schematic with sg13g2_dlhq_1.
 No other cell, bench or study is built.
 
@@ -945,36 +945,143 @@ Decisions on the generator review
      - Outcome
      - Action
    * - R11
-     - fixed as proposed
-     - hg_dice_1 is out of the Makefile's cell list and of
-       signoff/hullguard.toml, and its LEF is not committed. A build that
-       finds no route still writes its placement record, which ``make
-       report`` shows. Pending row ``build:hg_dice_1``.
+     - fixed
+     - hg_dice_1 was first taken out of the cell list and the sign-off list,
+       and a build that finds no route still writes its placement record.
+       After the changes under R13 it builds on attempt 5 and is back in both
+       lists, with drc, abutment, lvs, pex, lef and original passing in
+       ``signoff run``.
    * - R12
      - fixed
      - Each attempt checks maze proposals in Metal1 and then in Metal2, so
        z3 never searches alone in the build (hullguard/layout/__main__.py).
    * - R13
-     - still open, listed
-     - A node beside another net's via now pays for the via in the maze, as
-       the via already paid for the node (hullguard/layout/maze.py). Neither
-       this nor other cost settings, wider placements (up to 55 sites) or
-       wider confinement gave a legal proposal in runs of this issue. z3
-       repairing a proposal around its overused nodes found no route, and z3
-       alone with the best proposal as its hint was stopped undecided after
-       about 500 s and 2e8 to 4e8 resources. The saved-placement test was not written, because a
+     - partly fixed, listed
+     - Four changes together route hg_dice_1 on its 45-site spread placement
+       (81.65 um2): a node beside another net's via pays for the via in the
+       maze; after the first round the maze rips up only nets with an
+       overused node; z3's unsat core weighs ten times one round of overuse
+       and reroutes its nets; the third solve of a spread placement holds the
+       pairs at d_min only and penalises the most nets across one slot
+       boundary. The nodes freed for area cuts now stay free for later
+       proposals, which was why z3 refused the same core on every legal
+       proposal. Other cost settings, wider placements (up to 55 sites),
+       wider confinement and z3 repairing a proposal around its overused
+       nodes gave no route in runs of this issue. The compact placements still
+       find none, and the saved-placement test was not written, because a
        placement of hg_dice_1 takes about two minutes. Pending rows
        ``build:latch_router`` and ``goals:hg_dice_1.area_um2``.
    * - R14
      - still open, listed
      - ``place_route_cpu_s`` and the CPU of each placement attempt are in the
        placement record and in report/generator.md. The limits were not
-       changed, because no route exists to spend the time on. Pending row
-       ``build:latch_generator_time``.
+       changed. Pending row ``build:latch_generator_time``.
    * - R15
      - partly fixed
-     - The draft repair was dropped. The other points wait for a router that
-       converges, under ``build:latch_router``.
+     - The draft repair was dropped and the freed nodes are kept across
+       negotiations (R13). Reusing the first solve and per-check limits wait
+       for a router that routes compact placements, under
+       ``build:latch_router``.
+   * - R16
+     - fixed
+     - The area cut offers the other pad direction
+       (hullguard/layout/route.py), with a unit test in tests/test_route.py.
+   * - R17
+     - fixed
+     - The limit stays at 5e7. hg_dice_1's route spends 7.5e6 of it, so the
+       latch leaves a margin of more than six times (report/generator.md and
+       doc/generator.rst).
+   * - R18
+     - Metal2 in both directions blocks the block router. The LEF of the
+       earlier spread layout had 55 Metal2 OBS rectangles, 33 of them
+       horizontal and up to 7.9 um long, over 39 of the 52 platform Metal2
+       tracks of the cell. Kit cells use no Metal2.
+     - medium
+     - Keep in-cell Metal2 short or vertical and count the tracks it blocks.
+     - The block issue with OpenROAD.
+   * - R19
+     - Every strip keeps one contact, so the 1.12 um and 0.85 um devices of the
+       transmission gates and the D driver have one contact per source and
+       drain. The effect on delay was not measured.
+     - low
+     - Keep a second contact on wide devices where the inner track is not
+       needed.
+     - An extracted delay with one and with two contacts.
+   * - R20
+     - Later attempts report the compact row bound (16 sites) although
+       attempt 1 proved 23, and mix the spread and compact models in one
+       record.
+     - low
+     - Carry the best proven bound across attempts and mark spread
+       placements.
+     - A unit test of the record.
+   * - R21
+     - The pending rows ``build:hg_dice_1``, ``goals:hg_dice_1.area_um2`` and
+       ``build:contact_pitch`` no longer told the truth, and decisions R7 and
+       R8 describe code that the area cuts have replaced.
+     - medium
+     - Update the rows and the decisions.
+     - The pending list that CI prints.
+
+The reviewer found these parts sound: the row-wise placement, which proves
+23 sites optimal for hg_dice_1 with all ten pairs at 2.0 um or more (least
+2.008 um); identical results under two hash seeds; z3's resource count over
+the rounds of one route; the connectivity cuts, which every connected route
+satisfies; confinement, which did not change a Metal1 result between reach 4
+and 60; the match between z3's feature boxes and the drawing, apart from the
+notch fill, with hg_dly2_1 clean in the reviewer's metal checks; a spread
+placement without pairs, which falls to 0.68 um on X0-X2, so a dropped d_min
+is still caught; the NW.d limit against the NWell at 1.75 um in all 84 kit
+cells; and the bounds of the third solve.
+
+Decisions on the generator review
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 76
+
+   * - #
+     - Outcome
+     - Action
+   * - R11
+     - fixed
+     - hg_dice_1 was first taken out of the cell list and the sign-off list,
+       and a build that finds no route still writes its placement record.
+       After the changes under R13 it builds on attempt 5 and is back in both
+       lists, with drc, abutment, lvs, pex, lef and original passing in
+       ``signoff run``.
+   * - R12
+     - fixed
+     - Each attempt checks maze proposals in Metal1 and then in Metal2, so
+       z3 never searches alone in the build (hullguard/layout/__main__.py).
+   * - R13
+     - partly fixed, listed
+     - Four changes together route hg_dice_1 on its 45-site spread placement
+       (81.65 um2): a node beside another net's via pays for the via in the
+       maze; after the first round the maze rips up only nets with an
+       overused node; z3's unsat core weighs ten times one round of overuse
+       and reroutes its nets; the third solve of a spread placement holds the
+       pairs at d_min only and penalises the most nets across one slot
+       boundary. The nodes freed for area cuts now stay free for later
+       proposals, which was why z3 refused the same core on every legal
+       proposal. Other cost settings, wider placements (up to 55 sites),
+       wider confinement and z3 repairing a proposal around its overused
+       nodes gave no route in runs of this issue. The compact placements still
+       find none, and the saved-placement test was not written, because a
+       placement of hg_dice_1 takes about two minutes. Pending rows
+       ``build:latch_router`` and ``goals:hg_dice_1.area_um2``.
+   * - R14
+     - still open, listed
+     - ``place_route_cpu_s`` and the CPU of each placement attempt are in the
+       placement record and in report/generator.md. The limits were not
+       changed. Pending row ``build:latch_generator_time``.
+   * - R15
+     - partly fixed
+     - The draft repair was dropped and the freed nodes are kept across
+       negotiations (R13). Reusing the first solve and per-check limits wait
+       for a router that routes compact placements, under
+       ``build:latch_router``.
    * - R16
      - fixed
      - The area cut offers the other pad direction
@@ -985,18 +1092,19 @@ Decisions on the generator review
        ``build:latch_router``.
    * - R18
      - still open, listed
-     - No cell with horizontal Metal2 is built. The blocked tracks are
-       checked with OpenROAD in the block issue, pending row
+     - hg_dice_1 is built with Metal2 in both directions. The blocked tracks
+       are checked with OpenROAD in the block issue, pending row
        ``build:pin_access``.
    * - R19
      - none for now
-     - hg_dly2_1 has no device wider than one contact track needs. The wide
-       devices of hg_dice_1 are considered when it routes.
+     - The wide devices of hg_dice_1 keep one contact per source and drain.
+       Their effect on delay is left to the characteriser of issue 9.
    * - R20
      - still open
-     - The record keeps each attempt's own bound, and report/generator.md
-       prints the sites and spread flag of every attempt. A record of a
-       routed spread placement does not exist yet.
+     - The record keeps each attempt's own bound, so hg_dice_1's record
+       gives bound 16 and gap 29 for its spread placement, while its compact
+       placement proved 23 sites. report/generator.md prints the sites and
+       spread flag of every attempt.
    * - R21
      - fixed
      - The pending rows were rewritten. R7 and R8 above stay as the record of

@@ -32,7 +32,7 @@ CP-SAT is given a constructed placement as a hint. The construction groups every
 
 The best placement found is used even when it is not proven optimal, and its width, the solver's bound and the gap are written to build/place/CELL.json with the claimed spacings. The build fails only when the model is infeasible or no placement is found within the limit.
 
-A spread placement is also available, in which every device starts on an even slot. No two devices then share a diffusion, and an empty gate column lies between neighbours for the router. It is used only after two compact placements have been refused by the router.
+A spread placement is also available, in which every device starts on an even slot. No two devices then share a diffusion, and an empty gate column lies between neighbours for the router. It is used only after two compact placements have been refused by the router. For a spread placement the third solve holds the pairs at d_min rather than at the spacing of the second solve, adds a penalty of 10 for each net in the most crowded slot boundary (the most signal nets that cross one boundary), and runs for 30 s. On hg_dice_1 the crowding of wires in a few columns, not the cell width, is what kept the maze from a legal proposal.
 
 Routing grid
 ------------
@@ -46,9 +46,9 @@ Routing
 
 The routing graph has a Metal1 node at every column and track, and, where Metal2 is allowed, a Metal2 node at every column and track with a via between them. Each net is confined to the columns between its outermost terminals and four more on each side. The rules that the router enforces are the node conflicts of M1.b, M2.b and the via pads, the line-end extension of M1.c1 at every contact and strip end, V1.b between vias of any nets, the least areas M1.d and M2.d, and a pin on every input and output that includes Metal1 over a Metal2 track of the kit's technology LEF (x = 0.48 um times k).
 
-z3 decides the route. Connectivity is not encoded with ranks. z3 answers on the node and edge choices alone, and each answer is checked for pieces of a net that do not reach all its terminals. Such a piece gets a cut that requires an edge out of it, and z3 is asked again. Pieces too small for M1.d or M2.d get the same kind of cut. The resource limit is 5e7 for every route, counted over all the rounds of one route, and unknown fails the build. The limit is the figure at which the first router gave up on the DICE probe. It has not been set from a latch, because no latch routes yet, and hg_dly2_1's route spends about 8e5 of it (report/generator.md).
+z3 decides the route. Connectivity is not encoded with ranks. z3 answers on the node and edge choices alone, and each answer is checked for pieces of a net that do not reach all its terminals. Such a piece gets a cut that requires an edge out of it, and z3 is asked again. Pieces too small for M1.d or M2.d get the same kind of cut. The resource limit is 5e7 for every route, counted over all the rounds of one route, and unknown fails the build. The limit is the figure at which the first router gave up on the DICE probe, and it was kept when the latch routed. hg_dice_1's route spends 7.5e6 of it and hg_dly2_1's about 8e5 (report/generator.md), so the latch leaves a margin of more than six times.
 
-Every route comes from a negotiated-congestion maze router and a check by z3. The maze routes each net alone by Dijkstra over costs that rise where nets meet, round after round, until no node is shared or too near another net's node or via (at most 60 rounds). z3 then checks the proposal under assumptions: the proposal's nodes and edges are used and all others are not, except around a piece that an area rule wants larger, where z3 may add metal, and z3 chooses the line-end extensions. When z3 finds the proposal illegal, the nodes of its unsat core go back to the maze as congestion history and the maze runs again. When no proposal holds within a fixed count of negotiations, the placement is refused. A proposal is never drawn without z3's sat answer, and z3 does not search for a route on its own, because on a latch such a search ran past the resource limit before it decided.
+Every route comes from a negotiated-congestion maze router and a check by z3. The maze routes each net alone by Dijkstra over costs that rise where nets meet, round after round, until no node is shared or too near another net's node or via (at most 60 rounds). After the first round only the nets with an overused node are ripped up, so that nets already clear of the others stay put. A node beside another net's via pays for that via, as the via pays for the node. z3 then checks the proposal under assumptions: the proposal's nodes and edges are used and all others are not, except around a piece that an area rule wants larger, where z3 may add metal, and z3 chooses the line-end extensions. The nodes freed for area rules stay free for later proposals, because their cuts stay in the solver. When z3 finds the proposal illegal, the nodes of its unsat core get ten times the history of one round of overuse, their nets are routed again, and the maze runs on. When no proposal holds within a fixed count of negotiations, the placement is refused. A proposal is never drawn without z3's sat answer, and z3 does not search for a route on its own, because on a latch such a search ran past the resource limit before it decided.
 
 Each placement is routed in Metal1 alone first and then with Metal2. The placements tried are a fixed list of five: the compact placement and one two sites wider, each with three negotiations, then a spread placement and ones two and four sites wider, each with twenty. Each refused placement is cut from the later solves together with its mirror image. When all five are refused, the build fails, and build/place/CELL.json still records the first placement and the reason each attempt gave.
 
@@ -60,4 +60,4 @@ klayout.db draws the placement and route with the kit's layer numbers. Metal1 an
 Known limits
 ------------
 
-hg_dice_1 does not route. Its compact placement is 23 sites with all ten pairs at 2.0 um or more, proven optimal, but the maze leaves well over a hundred nodes overused on it and tens of nodes on spread placements of up to 55 sites, with no downward trend over hundreds of rounds. The cell is therefore not in the Makefile's cell list, and report/generator.md gives the figures of its placement and attempts. The lattice of 0.255 um is finer than the Metal1 pitch, so wires of different nets need every other column, and the Metal2 grid shares the Metal1 tracks, whose 0.34 um pitch is under the Metal2 pitch, so different nets use every other Metal2 track. The router has no wire-length objective, so it may leave detours. It does not connect a gate to a supply net.
+hg_dice_1 routes only on the last of its five placements, a spread placement of 45 sites (81.65 um2, against its goal of 46.3 um2). Its compact placement of 23 sites holds all ten pairs at 2.0 um or more and is proven least, but the maze leaves well over a hundred nodes overused on it. The lattice of 0.255 um is finer than the Metal1 pitch, so wires of different nets need every other column, and the Metal2 grid shares the Metal1 tracks, whose 0.34 um pitch is under the Metal2 pitch, so different nets use every other Metal2 track. The build of hg_dice_1 takes about 20 minutes of one core, most of it in the five placements. The router has no wire-length objective, so it may leave detours. It does not connect a gate to a supply net. Horizontal Metal2 inside a cell becomes an obstruction for the block router (pending row ``build:pin_access``).

@@ -57,4 +57,30 @@ The placement of hg_dice_1 was run twice with the generator's default limits, on
      - feasible
      -
 
-The run with pairs proved its width, while the run without pairs stopped at 22 sites with a bound of 16. The pairs therefore cost at least one site and at most seven. Neither placement has been routed, so hg_dice_1 has no layout yet, and report/generator.md gives the figures of its placement.
+The run with pairs proved its width, while the run without pairs stopped at 22 sites with a bound of 16. The pairs therefore cost at least one site and at most seven in placement. Neither compact placement has been routed. The drawn hg_dice_1 comes from a spread placement of 45 sites, where every device has its own diffusion, so its width is set by the router rather than by the pairs. Its claimed spacings are listed below (build/place/hg_dice_1.json of the run in report/generator.md), and the spacing bench that measures them in the extracted layout comes with a later issue.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Claimed spacing (um)
+   * - X0-X2
+     - 2.257
+   * - X1-X3
+     - 4.760
+   * - X0-X1
+     - 2.250
+   * - X1-X2
+     - 2.170
+   * - X2-X3
+     - 3.190
+   * - X3-X0
+     - 2.170
+   * - gate_b1-gate_b2
+     - 3.270
+   * - gate_b1-gate2
+     - 5.310
+   * - gate1-gate_b2
+     - 2.170
+   * - gate1-gate2
+     - 3.740

@@ -99,3 +99,20 @@ def test_blamed_wire_is_moved(graph):
     moved = maze.run(1)
 
     assert len(set(moved.nodes["n1"]) & wire) < len(wire)
+
+
+def test_refused_nodes_weigh_more_and_only_their_nets_move(graph):
+    from hullguard.layout.maze import REFUSED
+
+    maze = Maze(graph)
+    first = maze.run()
+    assert first.legal
+    net = sorted(first.nodes)[0]
+    spot = sorted(v for v in first.nodes[net] if v not in graph.owner)[0]
+    others = {name: set(nodes) for name, nodes in first.nodes.items() if spot not in nodes}
+
+    maze.refuse([spot])
+    assert maze.history[spot] == pytest.approx(REFUSED)
+    again = maze.run(1)
+
+    assert all(again.nodes[name] == nodes for name, nodes in others.items())

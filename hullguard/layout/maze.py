@@ -7,6 +7,7 @@ VIA_COST = 3.0
 HISTORY = 0.4
 PRESENT = 0.5
 GROWTH = 1.5
+REFUSED = 4.0
 
 
 @dataclass
@@ -75,10 +76,22 @@ class Maze:
         for v in nodes:
             self.history[v] += HISTORY
 
+    def refuse(self, nodes):
+        # z3 refuses for rules the maze does not see (pads, corners, areas), so its
+        # core weighs far more than one round of overuse, and the nets there move
+        for v in nodes:
+            self.history[v] += REFUSED
+        self.result.overused = set(nodes)
+
     def run(self, iterations=ITERATIONS):
         graph, result, holders = self.graph, self.result, self.holders
         for _ in range(iterations):
-            for net in graph.nets:
+            # once every net has a route, only nets in a conflict are routed again, so
+            # that nets already clear of the others do not move and reopen old conflicts
+            order = graph.nets
+            if result.overused:
+                order = [net for net in graph.nets if result.nodes.get(net, set()) & result.overused]
+            for net in order:
                 # rip up and route again over the others' present use
                 for v in result.nodes.get(net, ()):
                     if graph.owner.get(v) != net:

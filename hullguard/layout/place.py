@@ -9,9 +9,11 @@ SEED = 7
 WIDTH_TIME = 30.0
 SPACING_TIME = 10.0
 SPREAD_TIME = 10.0
+SPREAD_TIME_WIDE = 30.0
 HINT_ORDERS = 400
 ALIGN_WEIGHT = 3
 CROWD_WEIGHT = 2
+CONGESTION_WEIGHT = 10
 
 
 class PlaceError(Exception):
@@ -299,6 +301,7 @@ class Model:
 
         # spread of every signal net
         spread = []
+        self.net_ends = []
         for net in sorted({n for d in devices for n in (d.drain, d.gate, d.source)} - set(supplies)):
             members = [i for i, d in enumerate(devices) if net in (d.drain, d.gate, d.source)]
             if len(members) < 2:
@@ -308,7 +311,9 @@ class Model:
             model.AddMinEquality(low, [start[i] for i in members])
             model.AddMaxEquality(high, [start[i] + devices[i].span for i in members])
             spread.append(high - low)
+            self.net_ends.append((low, high))
         self.wirelength = sum(spread) if spread else 0
+        self.span = span
 
         # placements already rejected by the router
         for cut in cuts:
@@ -320,6 +325,23 @@ class Model:
                 literals.append(same.Not())
                 literals.append(flip[i] if not cut["flip"][d.name] else flip[i].Not())
             model.AddBoolOr(literals)
+
+    def congestion(self):
+        """Most signal nets that cross any one slot boundary."""
+        model = self.model
+        most = model.NewIntVar(0, len(self.net_ends), "most")
+        for boundary in range(1, self.span):
+            crossing = []
+            for low, high in self.net_ends:
+                left = model.NewBoolVar("")
+                right = model.NewBoolVar("")
+                cross = model.NewBoolVar("")
+                model.Add(low >= boundary).OnlyEnforceIf(left.Not())
+                model.Add(high <= boundary).OnlyEnforceIf(right.Not())
+                model.AddBoolOr([left.Not(), right.Not(), cross])
+                crossing.append(cross)
+            model.Add(most >= sum(crossing))
+        return most
 
     def crowding(self):
         """Gate lines of different nets in neighbouring slots, which crowd the gate contacts."""
@@ -440,10 +462,17 @@ def place(cell, template, d_min=2000, limit=None, seed=SEED, cuts=(), pairs=None
     # shortest wiring at that width and spacing
     third = Model(devices, template, pairs, d_min, cuts, limit_steps, supplies, spread)
     third.model.Add(third.sites <= sites)
-    if least is not None:
+    objective = third.wirelength - ALIGN_WEIGHT * sum(third.aligned) + CROWD_WEIGHT * third.crowding()
+    # a spread placement holds the pairs at d_min only and gives up the wider
+    # spacing for fewer nets across any slot, which the maze needs on a latch
+    if spread:
+        objective += CONGESTION_WEIGHT * third.congestion()
+        if times is None and limit is None:
+            spread_time = SPREAD_TIME_WIDE
+    elif least is not None:
         third.model.Add(third.spacing >= least)
     third.hint(*chosen)
-    third.model.Minimize(third.wirelength - ALIGN_WEIGHT * sum(third.aligned) + CROWD_WEIGHT * third.crowding())
+    third.model.Minimize(objective)
     solver_three = _solver(seed, spread_time)
     status_three = solver_three.Solve(third.model)
     deterministic += solver_three.deterministic_time

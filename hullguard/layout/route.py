@@ -7,7 +7,7 @@ import z3
 from .graph import REACH, RouteError, Unroutable, build_graph, feature_boxes
 from .maze import Maze
 
-# the first router's figure; no latch routes yet to set it from (doc/design_review.rst R17)
+# the first router's figure; hg_dice_1's route spends 7.5e6 of it (doc/generator.rst)
 RESOURCE_LIMIT = 50_000_000
 ROUNDS = 300
 NEGOTIATIONS = 20
@@ -450,13 +450,14 @@ def route(grid, cell, template, limit=RESOURCE_LIMIT, seed=0, metal2=False, roun
     model = RouteModel(graph, cell, limit, seed)
     maze = Maze(graph) if negotiations else None
     rounds_used = 0
+    # area cuts stay in the solver, so the nodes freed for them stay free for later proposals
+    free = set()
     for negotiation in range(max(1, negotiations)):
         proposal = maze.run() if maze else None
         if maze and not proposal.legal:
             continue
         if proposal:
             model.hint(proposal)
-        free = set()
         while True:
             rounds_used += 1
             if rounds_used > rounds:
@@ -475,7 +476,7 @@ def route(grid, cell, template, limit=RESOURCE_LIMIT, seed=0, metal2=False, roun
                 if barred - free and all(not used for used, _ in core):
                     free |= barred
                     continue
-                maze.blame({v for _, v in core})
+                maze.refuse({v for _, v in core})
                 break
             found = model.solver.model()
 
