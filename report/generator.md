@@ -2,40 +2,40 @@
 
 # Generator figures
 
-Run: make report on 973ad43-dirty, 2026-12-20, 8 cores
+Run: make report on d482e57, 2026-12-20, 8 cores
 
 | | hg_dly2_1 | hg_dice_1 | dice22 |
 |---|---|---|---|
 | transistors (fingers) | 8 (8) | 26 (27) | 22 (22) |
 | gate columns | 4 | 20 | 17 |
-| sites | 9 | 23 | 37 |
-| area (um2) | 16.33 | 41.73 | 67.13 |
-| bound (sites) | 9 | 23 | 35 |
-| gap (sites) | 0 | 0 | 2 |
-| spread placement | no | no | yes |
-| least pair spacing (um) | no pairs | 2.008 (X1_X2) | 2.545 (X0_X1) |
-| placement CPU, this placement (s) | 0.4 | 126.8 | 69.8 |
-| routed | yes | no | yes |
-| routing CPU, this placement (s) | 1.8 | no route | 33.9 |
-| placement and routing CPU, all attempts (s) | 3.4 | 1104.5 | 471.4 |
-| z3 resource count | 8.13e+05 | no route | 6.62e+06 |
+| sites | 9 | 45 | 37 |
+| area (um2) | 16.33 | 81.65 | 67.13 |
+| bound (sites) | 9 | 16 | 35 |
+| gap (sites) | 0 | 29 | 2 |
+| spread placement | no | yes | yes |
+| least pair spacing (um) | no pairs | 2.170 (X1_X2) | 2.158 (X1_X2) |
+| placement CPU, this placement (s) | 0.3 | 157.9 | 141.4 |
+| routed | yes | yes | yes |
+| routing CPU, this placement (s) | 1.5 | 16.3 | 41.3 |
+| placement and routing CPU, all attempts (s) | 2.3 | 908.1 | 606.5 |
+| z3 resource count | 8.13e+05 | 7.46e+06 | 6.26e+06 |
 | attempts | 1 | 5 | 4 |
-| vias | 4 | no route | 20 |
+| vias | 4 | 31 | 24 |
 
 ## Attempts
 
 | cell | attempt | sites | spread | placement CPU (s) |
 |---|---|---|---|---|
-| hg_dly2_1 | 1 | 9 | no | 0.4 |
-| hg_dice_1 | 1 | 23 | no | 126.8 |
-| hg_dice_1 | 2 | 25 | no | 134.0 |
-| hg_dice_1 | 3 | 41 | yes | 83.6 |
-| hg_dice_1 | 4 | 43 | yes | 81.8 |
-| hg_dice_1 | 5 | 45 | yes | 71.8 |
-| dice22 | 1 | 22 | no | 67.7 |
-| dice22 | 2 | 24 | no | 49.5 |
-| dice22 | 3 | 35 | yes | 60.8 |
-| dice22 | 4 | 37 | yes | 69.8 |
+| hg_dly2_1 | 1 | 9 | no | 0.3 |
+| hg_dice_1 | 1 | 23 | no | 98.0 |
+| hg_dice_1 | 2 | 25 | no | 124.0 |
+| hg_dice_1 | 3 | 41 | yes | 133.1 |
+| hg_dice_1 | 4 | 43 | yes | 133.9 |
+| hg_dice_1 | 5 | 45 | yes | 157.9 |
+| dice22 | 1 | 22 | no | 54.4 |
+| dice22 | 2 | 24 | no | 41.9 |
+| dice22 | 3 | 35 | yes | 150.5 |
+| dice22 | 4 | 37 | yes | 141.4 |
 
 ## Routes refused
 
@@ -49,8 +49,6 @@ Run: make report on 973ad43-dirty, 2026-12-20, 8 cores
 - hg_dice_1, 7: hg_dice_1: no proposal held within 20 rounds of 60 maze iterations
 - hg_dice_1, 8: hg_dice_1: no proposal held within 20 rounds of 60 maze iterations
 - hg_dice_1, 9: hg_dice_1: no proposal held within 20 rounds of 60 maze iterations
-- hg_dice_1, 10: hg_dice_1: no proposal held within 20 rounds of 60 maze iterations
-- hg_dice_1, 11: hg_dice_1: no route for 5 placements: hg_dice_1: no proposal held within 3 rounds of 60 maze iterations; hg_dice_1: no proposal held within 3 rounds of 60 maze iterations; hg_dice_1: no proposal held within 3 rounds of 60 maze iterations; hg_dice_1: no proposal held within 3 rounds of 60 maze iterations; hg_dice_1: no proposal held within 20 rounds of 60 maze iterations; hg_dice_1: no proposal held within 20 rounds of 60 maze iterations; hg_dice_1: no proposal held within 20 rounds of 60 maze iterations; hg_dice_1: no proposal held within 20 rounds of 60 maze iterations; hg_dice_1: no proposal held within 20 rounds of 60 maze iterations; hg_dice_1: no proposal held within 20 rounds of 60 maze iterations
 - dice22, 1: dice22: no proposal held within 3 rounds of 60 maze iterations
 - dice22, 2: dice22: no proposal held within 3 rounds of 60 maze iterations
 - dice22, 3: dice22: no proposal held within 3 rounds of 60 maze iterations
