@@ -243,10 +243,9 @@ class RouteModel:
         return 0
 
 
-def components(graph, net, used, taken):
-    """Pieces of one net: nodes joined by taken edges, by neighbouring Metal1
-    nodes (which the drawing joins), by strips and by gate lines."""
-    parent = {v: v for v in used}
+def joined(nodes, pairs):
+    """Groups of nodes that the pairs join, by union-find in the order given."""
+    parent = {v: v for v in nodes}
 
     def find(v):
         while parent[v] != v:
@@ -254,21 +253,28 @@ def components(graph, net, used, taken):
             v = parent[v]
         return v
 
-    for number in taken:
-        a, b = graph.edges[number]
+    for a, b in pairs:
         parent[find(a)] = find(b)
-    for v in used:
-        for _, w in graph.incident[v]:
-            if w in used and w[0] == v[0]:
-                parent[find(v)] = find(w)
-    for places in graph.gates.get(net, {}).values():
-        on = [v for v in places if v in used]
-        for v in on[1:]:
-            parent[find(v)] = find(on[0])
     found = {}
-    for v in used:
+    for v in nodes:
         found.setdefault(find(v), set()).add(v)
     return list(found.values())
+
+
+def neighbours(graph, nodes):
+    """Pairs of neighbouring nodes on one layer, which the drawing joins."""
+    return [(v, w) for v in nodes for _, w in graph.incident[v] if w in nodes and w[0] == v[0]]
+
+
+def components(graph, net, used, taken):
+    """Pieces of one net: nodes joined by taken edges, by neighbouring Metal1
+    nodes (which the drawing joins), by strips and by gate lines."""
+    pairs = [graph.edges[number] for number in taken]
+    pairs += neighbours(graph, used)
+    for places in graph.gates.get(net, {}).values():
+        on = [v for v in places if v in used]
+        pairs += [(v, on[0]) for v in on[1:]]
+    return joined(used, pairs)
 
 
 def terminal_pieces(graph, net, pieces, taken):
@@ -377,22 +383,7 @@ def area_cuts(model, values, template, with_pieces=False):
     for net in graph.nets:
         mine = {v for v, holder in holders.items() if holder == net}
         # pieces of one layer: neighbouring nodes of one net are drawn joined
-        parent = {v: v for v in mine}
-
-        def find(v):
-            while parent[v] != v:
-                parent[v] = parent[parent[v]]
-                v = parent[v]
-            return v
-
-        for v in mine:
-            for _, w in graph.incident[v]:
-                if w in mine and w[0] == v[0]:
-                    parent[find(v)] = find(w)
-        pieces = {}
-        for v in mine:
-            pieces.setdefault(find(v), set()).add(v)
-        for piece in pieces.values():
+        for piece in joined(mine, neighbours(graph, mine)):
             layer = next(iter(piece))[0]
             half = width[layer] // 2
             region = db.Region()
