@@ -39,6 +39,19 @@ def test_point_that_writes_everywhere_but_once_is_refused():
     assert pick([almost, good]) is good
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_point_just_over_the_width_bound_is_never_picked(order):
+    # W = slowest / 0.8: 800.8 ps gives 1001 ps, over the bound; 799.2 ps gives 999 ps
+    points = [result(50.0, 800.8), result(20.0, 799.2)]
+    assert points[0].over_bound and not points[1].over_bound
+    assert pick([points[index] for index in order]) is points[1]
+
+
+def test_every_point_over_the_width_bound_fails():
+    with pytest.raises(SizingError, match="at most 1000 ps"):
+        pick([result(50.0, 800.8)])
+
+
 def test_no_accepted_point_fails():
     with pytest.raises(SizingError, match="no sweep point"):
         pick([result(50.0, 200.0, missing=KEYS[0])])
