@@ -9,7 +9,7 @@ CONFIG := signoff/hullguard.toml
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test cells cell views template signoff report report-generator report-char report-strikes report-sizing clean
+.PHONY: all test cells cell views template signoff report report-generator report-char report-strikes report-sizing report-sizing-points clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -81,17 +81,23 @@ report-char: $(LIBS)
 		--kit typ=$(KIT_LIB)_typ_1p20V_25C.lib --kit slow=$(KIT_LIB)_slow_1p08V_125C.lib \
 		hg_dice_1=sg13g2_dlhq_1 hg_dly2_1=sg13g2_dlygate4sd3_1 > report/characterisation.md
 
-# the strike bench through signoff at both corners, on the extracted latch and kit latch
+# the strike bench through signoff at every corner, on the extracted latch and kit latch
 STRIKES = build/signoff/hullguard.sim.strike_hg_dice_1/spec/strike_hg_dice_1
 
 report-strikes: views $(KIT_LATCH)
 	signoff sim $(CONFIG) strike_hg_dice_1
 	$(PYTHON) tools/strike_report.py --run "$(RUN)" typ=$(STRIKES)/typ/strike.json slow=$(STRIKES)/slow/strike.json \
+		sf=$(STRIKES)/sf/strike.json fs=$(STRIKES)/fs/strike.json \
 		> report/strikes.md
 
 # the sizing sweep of both latches on their schematics, not part of make report for its length
 report-sizing: $(STAMP)
 	$(PYTHON) tools/sizing.py hg_dice_1 hg_lihl_1 --jobs $(JOBS) --run "$(RUN)" > report/sizing.md
+
+# the drawn hg_dice_1 (factors 1) beside the sweep's choice (gate 1.5 times the drawn), each tried in mismatch
+report-sizing-points: $(STAMP)
+	$(PYTHON) tools/sizing.py hg_dice_1 --point 1,1,1 --point 1,1.5,1 --jobs $(JOBS) --run "$(RUN)" \
+		--runs build/sim/sizing_points --record build/sim/sizing_points/sizing.json > report/sizing_points.md
 
 clean:
 	rm -rf build

@@ -73,8 +73,8 @@ def test_scaled_widths_on_the_grid():
     text = scaled((ROOT / "cells" / "hg_dice_1" / "hg_dice_1.spice").read_text(), "hg_dice_1",
                   {"storage": 1.4, "gate": 1.0, "driver": 1.5})
     assert "XP0 X0 X3 VDD VDD sg13_lv_pmos w=0.91u" in text
-    assert "XDP2 d_int d_n VDD VDD sg13_lv_pmos w=3.36u" in text
-    assert "XT1P X0 gate_b1 d_int VDD sg13_lv_pmos w=1.12u" in text
+    assert "XDP2 d_int d_n VDD VDD sg13_lv_pmos w=6.72u" in text
+    assert "XT1P X0 gate_b1 d_int VDD sg13_lv_pmos w=2.24u" in text
 
 
 def test_scaled_schematic_without_a_device_fails():
@@ -124,3 +124,20 @@ def test_choose_gives_none_when_every_candidate_fails():
     points = [result(20.0 + index, 300.0) for index in range(6)]
     chosen, tried = sizing.choose(points, lambda point: samples(99))
     assert chosen is None and len(tried) == sizing.CANDIDATES
+
+
+def test_point_from_text():
+    assert sizing.point_from_text("1,1.5,2") == {"storage": 1.0, "gate": 1.5, "driver": 2.0}
+
+
+@pytest.mark.parametrize("text", ["1,1.5", "1,x,2", "1,0,2", ""])
+def test_garbled_point_fails(text):
+    import argparse
+    with pytest.raises(argparse.ArgumentTypeError):
+        sizing.point_from_text(text)
+
+
+def test_given_points_are_each_tried_and_none_chosen():
+    points = [result(20.0, 300.0), result(30.0, 400.0), result(10.0, 100.0, missing=KEYS[0])]
+    chosen, tried = sizing.try_each(points, lambda point: samples(100))
+    assert chosen is None and [entry[0] for entry in tried] == [points[1], points[0]]

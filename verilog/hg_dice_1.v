@@ -22,11 +22,11 @@ module hg_dice_1 (Q, D, GATE);
   buf (Q, stored);
 
   specify
-    (D => Q) = (0.931273, 0.710331);
-    (posedge GATE => (Q +: D)) = (0.88226, 0.600454);
-    $setuphold (negedge GATE, posedge D, 0.7125, -0.7, notifier);
-    $setuphold (negedge GATE, negedge D, 0.475, -0.4625, notifier);
-    $width (posedge GATE, 0.65625, 0, notifier);
+    (D => Q) = (0.497272, 0.545844);
+    (posedge GATE => (Q +: D)) = (0.427552, 0.421986);
+    $setuphold (negedge GATE, posedge D, 0.240625, -0.2375, notifier);
+    $setuphold (negedge GATE, negedge D, 0.2375, -0.234375, notifier);
+    $width (posedge GATE, 0.166406, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

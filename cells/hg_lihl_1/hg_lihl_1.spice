@@ -3,8 +3,8 @@
 .subckt hg_lihl_1 Q D GATE VDD VSS
 XDP d_n D VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 XDN d_n D VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XDP2 d_int d_n VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=1 m=1
-XDN2 d_int d_n VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=1 m=1
+XDP2 d_int d_n VDD VDD sg13_lv_pmos w=4.48u l=0.13u ng=1 m=1
+XDN2 d_int d_n VSS VSS sg13_lv_nmos w=2.96u l=0.13u ng=1 m=1
 XG1P gate_b1 GATE VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
 XG1N gate_b1 GATE VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XG1P2 gate1 gate_b1 VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
@@ -13,10 +13,10 @@ XG2P gate_b2 GATE VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
 XG2N gate_b2 GATE VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XG2P2 gate2 gate_b2 VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
 XG2N2 gate2 gate_b2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-XT1N X0 gate1 d_int VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-XT1P X0 gate_b1 d_int VDD sg13_lv_pmos w=3.0u l=0.13u ng=1 m=1
-XT2N X2 gate2 d_int VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-XT2P X2 gate_b2 d_int VDD sg13_lv_pmos w=3.0u l=0.13u ng=1 m=1
+XT1N X0 gate1 d_int VSS sg13_lv_nmos w=3.00u l=0.13u ng=1 m=1
+XT1P X0 gate_b1 d_int VDD sg13_lv_pmos w=6.00u l=0.13u ng=1 m=1
+XT2N X2 gate2 d_int VSS sg13_lv_nmos w=3.00u l=0.13u ng=1 m=1
+XT2P X2 gate_b2 d_int VDD sg13_lv_pmos w=6.00u l=0.13u ng=1 m=1
 XC1P1 c1_a X0 VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
 XC1P2 X1 X0 c1_a VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
 XC1P3 VSS X1 c1_a VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1

@@ -18,9 +18,9 @@ The kit is found through PDK_ROOT (default /opt/pdk), and every simulation runs 
 | cell | function | sites | area (um2) | nearest kit cell |
 |---|---|---|---|---|
 | hg_dly2_1 | delay buffer, two delay units | 9 | 16.33 | sg13g2_dlygate4sd3_1 (16.33 um2) |
-| hg_dice_1 | positive latch, DICE storage | 45 | 81.65 | sg13g2_dlhq_1 (30.84 um2) |
+| hg_dice_1 | positive latch, DICE storage | 58 | 105.24 | sg13g2_dlhq_1 (30.84 um2) |
 
-The sites and area are those of `make` (build/place/CELL.json and the `signoff run` figure CELL.area_um2). The other cells of the plan are listed in signoff/pending until they are built. cells/hg_lihl_1 holds the schematic of the loop interlocked latch (doc/source_circuits.rst), which is not placed yet. hg_dice_1 is over its area goal of 46.3 um2, because it routes only on a spread placement (doc/generator.rst). `make report` writes report/generator.md, the generator's figures for the cells and the DICE probe in tests/fixtures/dice22, and report/characterisation.md, the cells' timing, energy and leakage beside the kit's cells and the characteriser's runs and core-minutes. `make report-strikes` runs the strike bench through `signoff sim` and writes report/strikes.md (doc/strikes.rst). Each of the three can be written alone with `make report-generator`, `make report-char` or `make report-strikes`. `make report-sizing` runs the sizing sweep of both latches and writes report/sizing.md (the run in it took 17 minutes on 8 cores).
+The sites and area are those of `make` (build/place/CELL.json and the `signoff run` figure CELL.area_um2). The other cells of the plan are listed in signoff/pending until they are built. cells/hg_lihl_1 holds the schematic of the loop interlocked latch (doc/source_circuits.rst), which is not placed yet. Both latches carry the widths of the sizing sweep (doc/source_circuits.rst), hg_dice_1 with transmission gates two thirds as wide as those of the sweep's choice, which the generator does not route. hg_dice_1 is over its area goal of 46.3 um2, because it routes only on a spread placement (doc/generator.rst). `make report` writes report/generator.md, the generator's figures for the cells and the DICE probe in tests/fixtures/dice22, and report/characterisation.md, the cells' timing, energy and leakage beside the kit's cells and the characteriser's runs and core-minutes. `make report-strikes` runs the strike bench through `signoff sim` and writes report/strikes.md (doc/strikes.rst). Each of the three can be written alone with `make report-generator`, `make report-char` or `make report-strikes`. `make report-sizing` runs the sizing sweep of both latches and writes report/sizing.md (its run on 604380c took 25 minutes and 186 core-minutes on 8 cores), and `make report-sizing-points` writes report/sizing_points.md for the drawn hg_dice_1 and the sweep's choice. The write bench that `signoff run` starts for hg_dice_1 checks that the extracted latch writes with a GATE pulse of 0.8 times its range width W at the skewed corners (doc/write.rst).
 
 ## Layout
 
@@ -31,6 +31,7 @@ The sites and area are those of `make` (build/place/CELL.json and the `signoff r
 | hullguard/layout/ | schematic reading, placement, routing, drawing and LEF |
 | hullguard/char/ | characterisation of the extracted cells and the Liberty writer |
 | hullguard/strike.py | the strike bench that `signoff run` starts for each latch |
+| hullguard/write.py | the write bench that `signoff run` starts for hg_dice_1 |
 | tools/ | schematic benches against the kit's cells, the Verilog writer and the reports |
 | lef/, lib/, verilog/ | committed views, rebuilt and compared by `signoff run` |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
