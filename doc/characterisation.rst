@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-The Liberty views are measured by ``python -m hullguard.char CELL ... --corner typ --corner slow``, which the Makefile runs for every cell of the library at both corners in one process. Each cell is simulated as ``signoff extract`` wrote it (build/extracted/CELL.spice), with its pins and function from the cell file (cells/CELL/CELL.toml) and its area from the rebuilt LEF (build/lef/CELL.lef). The results of each cell and corner are kept in build/char/CELL/CORNER.json, and the two libraries are written with liberty-parser to build/lib/hullguard_typ_1p20V_25C.lib and build/lib/hullguard_slow_1p08V_125C.lib. lib/ holds the committed copies, which ``signoff run`` compares with the rebuilt ones and re-simulates at both corners.
+The Liberty views are measured by ``python -m hullguard.char CELL ... --corner typ --corner slow``, which the Makefile runs for every cell of the library at both corners in one process. Each cell is simulated as ``signoff extract`` wrote it (build/extracted/CELL.spice), with its pins and function from the cell file (cells/CELL/CELL.toml) and its area from the rebuilt LEF (build/lef/CELL.lef). The results of each cell and corner are kept in build/char/CELL/CORNER.json, and the two libraries are written with liberty-parser to build/lib/hullguard_typ_1p20V_25C.lib and build/lib/hullguard_slow_1p08V_125C.lib. lib/ holds the committed copies, which ``signoff run`` compares with the rebuilt ones and re-simulates at both corners. The configuration also has the corners sf and fs (1.08 V, 125 C) for the strike and write benches, which are not characterised.
 
 =======  =======  ======  ===========  ===========================
 corner   process  VDD     temperature  library

@@ -1,8 +1,10 @@
 import argparse
 import json
+import math
 import os
 import sys
 import threading
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -29,6 +31,11 @@ TOLERANCE = 0.1
 
 # the pulse is this share of the cell's range width W
 MARGIN = 0.8
+
+# least write width: geometric bisection between these widths
+LOW = 20 * PS
+HIGH = 2000 * PS
+STEPS = 8
 
 
 class WriteError(Exception):
@@ -66,6 +73,31 @@ def settle_time(time, waves, targets, vdd, start, tolerance=TOLERANCE):
     return last - start
 
 
+def swing(ends, targets, vdd):
+    """Least share of the swing from the old level to the new one that any node has covered."""
+    return min((ends[node] / vdd - (1 - level)) / (2 * level - 1) for node, level in targets.items())
+
+
+def least_width(writes, low=LOW, high=HIGH, steps=STEPS):
+    """Least pulse that writes, from a probe of the width; None when the widest does not write."""
+    if not writes(high):
+        return None
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if writes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+@dataclass
+class Write:
+    written: bool
+    settle: float | None
+    swing: float
+
+
 class Bench:
     def __init__(self, header, vdd, folder, counter, slots):
         self.header = Path(header)
@@ -84,7 +116,7 @@ class Bench:
                 (OPEN - EDGE / 2, 0), (OPEN + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0)]
         data = [(0, old), (MOVE - EDGE / 2, old), (MOVE + EDGE / 2, new)]
         lines = [f"{latch.name} write of {value} over {1 - value}, GATE high {width / PS:.1f} ps",
-                 f".include {self.header}", f".include {latch.netlist.resolve()}", OPTIONS,
+                 f".include {self.header.resolve()}", f".include {latch.netlist.resolve()}", OPTIONS,
                  f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0",
                  "xdut " + " ".join(port.lower() for port in latch.ports) + f" {latch.name}",
                  "vgate gate 0 pwl(" + " ".join(f"{t:.6g} {v:g}" for t, v in gate) + ")",
@@ -92,28 +124,36 @@ class Bench:
                  "cload q 0 1f"]
         return Deck("\n".join(lines) + "\n", f"tran {STEP / 10:.4g} {stop:.6g} 0 {STEP:.4g}", stop)
 
-    def write(self, latch, value, width):
-        """Settle time of the write after the pulse rises, or None when the value is not written."""
+    def write(self, latch, value, width, tag=None):
+        """One write of the value with a GATE pulse of the given width."""
         deck = self.deck(latch, value, width)
         nodes = levels(latch, value)
         signals = [probe_name(node) for node in nodes]
         with self.slots:
             try:
-                waves = run(deck, self.folder / f"write{value}", signals, self.counter, deck.stop)
+                waves = run(deck, self.folder / (tag or f"write{value}"), signals, self.counter, deck.stop)
             except CharError as error:
                 raise WriteError(str(error)) from None
         time = waves["time"]
+        end = {node: sample(time, waves[probe_name(node)], time[-1], node) for node in nodes}
+        reached = swing(end, nodes, self.vdd)
 
         # the long first pulse must have stored the old value
         for node, level in levels(latch, 1 - value).items():
             if abs(sample(time, waves[probe_name(node)], OPEN - EDGE, node) - level * self.vdd) > TOLERANCE * self.vdd:
                 print(f"write {value}: {node} did not hold {1 - value} before the pulse", file=sys.stderr)
-                return None
+                return Write(False, None, 0.0)
 
-        end = {node: sample(time, waves[probe_name(node)], time[-1], node) for node in nodes}
         if any(abs(end[node] - level * self.vdd) > TOLERANCE * self.vdd for node, level in nodes.items()):
-            return None
-        return settle_time(time, {node: waves[probe_name(node)] for node in nodes}, nodes, self.vdd, OPEN)
+            return Write(False, None, reached)
+        settle = settle_time(time, {node: waves[probe_name(node)] for node in nodes}, nodes, self.vdd, OPEN)
+        return Write(True, settle, reached)
+
+    def least(self, latch, value):
+        """Least GATE pulse that writes the value, or None."""
+        steps = iter(range(STEPS + 1))
+        return least_width(lambda width: self.write(latch, value, width,
+                                                    f"least{value}_{next(steps):02d}").written)
 
 
 def range_width(path):
@@ -160,17 +200,28 @@ def main(argv=None):
         pulse = MARGIN * width
         counter = Counter()
         bench = Bench(header, vdd, folder / "runs", counter, threading.BoundedSemaphore(2))
-        settles = gather([(lambda value=value: bench.write(latch, value, pulse)) for value in (1, 0)])
+        writes = gather([(lambda value=value: bench.write(latch, value, pulse)) for value in (1, 0)])
+
+        # the least width is searched on the nominal corner only, not in every mismatch sample
+        least = {}
+        if not os.environ.get("SIGNOFF_SEED"):
+            least = dict(zip((1, 0), gather([(lambda value=value: bench.least(latch, value)) for value in (1, 0)])))
     except WriteError as error:
         print(f"hullguard.write: {error}", file=sys.stderr)
         return 1
 
     figures = {"pulse_ps": pulse / PS}
-    for value, settle in zip((1, 0), settles):
-        figures[f"written_{value}"] = int(settle is not None)
-        if settle is not None:
-            figures[f"settle_{value}_ps"] = settle / PS
-    figures["written"] = int(all(settle is not None for settle in settles))
+    for value, found in zip((1, 0), writes):
+        figures[f"written_{value}"] = int(found.written)
+        figures[f"swing_{value}"] = found.swing
+        if found.written:
+            figures[f"settle_{value}_ps"] = found.settle / PS
+        if least.get(value) is not None:
+            figures[f"least_{value}_ps"] = least[value] / PS
+    if least and all(found is not None for found in least.values()):
+        figures["least_ps"] = max(least.values()) / PS
+        figures["margin"] = pulse / max(least.values())
+    figures["written"] = int(all(found.written for found in writes))
     record = {"cell": latch.name, "corner": os.environ.get("SIGNOFF_CORNER", ""),
               "temp": os.environ.get("SIGNOFF_TEMP", ""), "seed": os.environ.get("SIGNOFF_SEED", ""),
               "figures": figures, "runs": counter.runs, "cpu_s": round(counter.cpu, 1)}

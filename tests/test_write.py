@@ -52,6 +52,22 @@ def test_settle_time_is_that_of_the_last_node_in_both_orders(order):
     assert settle_time(TIME, waves, {"x0": 1, "x1": 1}, VDD, 0.0) == pytest.approx(2.09e-9, abs=1e-13)
 
 
+def test_swing_against_a_hand_figure():
+    # writing 1: X0 rises to 0.9 V of 1.2 V, X1 falls to 0.6 V, so X1 has covered half its swing
+    ends = {"X0": 0.9, "X1": 0.6}
+    assert write.swing(ends, {"X0": 1, "X1": 0}, VDD) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("threshold", [300e-12, 1500e-12])
+def test_least_width_lands_just_over_the_threshold(threshold):
+    found = write.least_width(lambda width: width >= threshold)
+    assert threshold <= found <= threshold * (write.HIGH / write.LOW) ** (1 / 2 ** write.STEPS) * 1.0001
+
+
+def test_least_width_of_a_latch_that_never_writes_is_none():
+    assert write.least_width(lambda width: False) is None
+
+
 def cell_file(tmp_path, text):
     path = tmp_path / "hg_dice_1.toml"
     path.write_text('[strike]\nstorage = {X0 = 1, X1 = 0, X2 = 1, X3 = 0}\n' + text)
@@ -97,14 +113,18 @@ def schematic(tmp_path, factors):
 
 def test_latch_written_by_a_long_pulse_settles_within_it(tmp_path):
     latch = schematic(tmp_path, {"storage": 1.0, "gate": 2.0, "driver": 1.5})
-    settle = typical(tmp_path).write(latch, 1, 2000 * PS)
-    assert settle is not None and 0 < settle < 2000 * PS + write.JUDGE
+    found = typical(tmp_path).write(latch, 1, 2000 * PS)
+    assert found.written and 0 < found.settle < 2000 * PS + write.JUDGE
+    assert found.swing == pytest.approx(1.0, abs=0.01)
 
 
 def test_unwritable_latch_reports_no_write(tmp_path):
     # minimum transmission gates against storage devices three times as wide
     latch = schematic(tmp_path, {"storage": 3.0, "gate": 0.1, "driver": 1.0})
-    assert typical(tmp_path).write(latch, 1, 2000 * PS) is None
+    found = typical(tmp_path).write(latch, 1, 2000 * PS)
+    # the long first pulse cannot store a 0 either, so the write counts as no write with no swing
+    assert not found.written and found.settle is None and found.swing == 0.0
+    assert write.least_width(lambda width: typical(tmp_path).write(latch, 1, width).written) is None
 
 
 def test_range_width_of_the_sweep_agrees_with_this_bench(tmp_path):
@@ -118,5 +138,5 @@ def test_range_width_of_the_sweep_agrees_with_this_bench(tmp_path):
     results = []
     for share in (write.MARGIN, write.MARGIN / 2):
         bench = Bench(header, 1.08, tmp_path / f"runs{share:g}", Counter(), threading.BoundedSemaphore(1))
-        results.append(bench.write(latch, 1, share * width))
-    assert results[0] is not None and results[1] is None
+        results.append(bench.write(latch, 1, share * width).written)
+    assert results == [True, False]

@@ -177,7 +177,7 @@ def bound_sites(cell_dir, cell):
 class Sweep:
     def __init__(self, cell, jobs, run_root=RUN_ROOT):
         self.cell = cell
-        self.run_root = Path(run_root) / cell
+        self.run_root = Path(run_root).resolve() / cell
         self.slots = threading.BoundedSemaphore(max(jobs, 1))
         self.counter = Counter()
         self.writes = latch_bench.Bench(self.run_root)
