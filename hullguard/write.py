@@ -75,7 +75,7 @@ def settle_time(time, waves, targets, vdd, start, tolerance=TOLERANCE):
 
 def swing(ends, targets, vdd):
     """Least share of the swing from the old level to the new one that any node has covered."""
-    return min((ends[node] / vdd - (1 - level)) / (2 * level - 1) for node, level in targets.items())
+    return min((ends[node] / vdd - (1 - level)) / (2 * level - 1) for node, level in targets.items()) + 0.0
 
 
 def least_width(writes, low=LOW, high=HIGH, steps=STEPS):
