@@ -60,4 +60,4 @@ klayout.db draws the placement and route with the kit's layer numbers. Metal1 an
 Known limits
 ------------
 
-hg_dice_1 routes only on the last of its five placements, a spread placement of 45 sites (81.65 um2, against its goal of 46.3 um2). Its compact placement of 23 sites holds all ten pairs at 2.0 um or more and is proven least, but the maze leaves well over a hundred nodes overused on it. The lattice of 0.255 um is finer than the Metal1 pitch, so wires of different nets need every other column, and the Metal2 grid shares the Metal1 tracks, whose 0.34 um pitch is under the Metal2 pitch, so different nets use every other Metal2 track. The build of hg_dice_1 took 908 s of one core in report/generator.md and 1202 s in an earlier run with more jobs on the machine, most of it in the five placements. The router has no wire-length objective, so it may leave detours. It does not connect a gate to a supply net. Horizontal Metal2 inside a cell becomes an obstruction for the block router (pending row ``build:pin_access``).
+hg_dice_1 at its sized widths (doc/source_circuits.rst) routes only on the last of its five placements, a spread placement of 58 sites (105.24 um2, against its goal of 46.3 um2). At its first widths it routed on a spread placement of 45 sites (81.65 um2), while its compact placement of 23 sites held all ten pairs at 2.0 um or more and was proven least, but the maze left well over a hundred nodes overused on it. At the sweep's choice, with transmission gates of three fingers, no placement routed. The lattice of 0.255 um is finer than the Metal1 pitch, so wires of different nets need every other column, and the Metal2 grid shares the Metal1 tracks, whose 0.34 um pitch is under the Metal2 pitch, so different nets use every other Metal2 track. The build of hg_dice_1 took 908 s of one core in report/generator.md and 1202 s in an earlier run with more jobs on the machine, most of it in the five placements. The router has no wire-length objective, so it may leave detours. It does not connect a gate to a supply net. Horizontal Metal2 inside a cell becomes an obstruction for the block router (pending row ``build:pin_access``).

@@ -33,7 +33,7 @@ The gate nodes within one chain are not paired, since a strike on one chain open
 Cost of the spacing
 -------------------
 
-The placement of hg_dice_1 was run twice with the generator's default limits, once with the ten pairs at d_min and once with no pairs (``place(cell, Template(), pairs=[])`` from ``hullguard.layout.place``). The second run is not part of CI.
+The placement of hg_dice_1 at its first widths, before the sizing sweep (doc/source_circuits.rst), was run twice with the generator's default limits, once with the ten pairs at d_min and once with no pairs (``place(cell, Template(), pairs=[])`` from ``hullguard.layout.place``). The second run is not part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +57,7 @@ The placement of hg_dice_1 was run twice with the generator's default limits, on
      - feasible
      -
 
-The run with pairs proved its width, while the run without pairs stopped at 22 sites with a bound of 16. The pairs therefore cost at least one site and at most seven in placement. Neither compact placement has been routed. The drawn hg_dice_1 comes from a spread placement of 45 sites, where every device has its own diffusion, so its width is set by the router rather than by the pairs. Its claimed spacings are listed below (build/place/hg_dice_1.json of the run in report/generator.md), and the spacing bench that measures them in the extracted layout comes with a later issue.
+The run with pairs proved its width, while the run without pairs stopped at 22 sites with a bound of 16. The pairs therefore cost at least one site and at most seven in placement. Neither compact placement has been routed. The drawn hg_dice_1, at the sized widths, comes from a spread placement of 58 sites, where every device has its own diffusion, so its width is set by the router rather than by the pairs. Its compact placements of 30 and 31 sites, with the ten pairs, were not routed either. Its claimed spacings are listed below (build/place/hg_dice_1.json of the run in report/generator.md), and the spacing bench that measures them in the extracted layout comes with a later issue.
 
 .. list-table::
    :header-rows: 1
@@ -65,22 +65,22 @@ The run with pairs proved its width, while the run without pairs stopped at 22 s
    * - Pair
      - Claimed spacing (um)
    * - X0-X2
-     - 2.257
+     - 4.210
    * - X1-X3
-     - 4.760
-   * - X0-X1
-     - 2.250
-   * - X1-X2
-     - 2.170
-   * - X2-X3
-     - 3.190
-   * - X3-X0
-     - 2.170
-   * - gate_b1-gate_b2
-     - 3.270
-   * - gate_b1-gate2
      - 5.310
-   * - gate1-gate_b2
+   * - X0-X1
+     - 2.041
+   * - X1-X2
+     - 7.982
+   * - X2-X3
+     - 2.019
+   * - X3-X0
+     - 2.335
+   * - gate_b1-gate_b2
      - 2.170
+   * - gate_b1-gate2
+     - 9.310
+   * - gate1-gate_b2
+     - 5.780
    * - gate1-gate2
-     - 3.740
+     - 12.920

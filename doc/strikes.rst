@@ -50,7 +50,7 @@ gate_qcrit_NODE_sV_fC       critical charge of a GATE buffer node, D at the othe
 gate_qcrit_min_fC           least of the gate-node charges
 ==========================  ====================================================================
 
-The locked rows dice_qcrit (at least 100 fC) and dice_pair (at least 1, printed only) and the project row dice_gate_qcrit (at least 100 fC) read these figures at every corner.
+The locked rows dice_qcrit (at least 100 fC) and dice_pair (at least 1, printed only) and the project row dice_gate_qcrit (at least 100 fC) read these figures at every corner of the configuration: typ, slow, and the skewed corners sf and fs at 1.08 V and 125 C that the write bench brought in.
 
 Cost
 ----
