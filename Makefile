@@ -65,7 +65,8 @@ signoff: $(KIT_LATCH)
 build/probe/place/dice22.json: tests/fixtures/dice22/dice22.spice tests/fixtures/dice22/dice22.toml tech/sg13g2_template.toml $(wildcard hullguard/layout/*.py) $(STAMP)
 	$(PYTHON) -m hullguard.layout dice22 --cells tests/fixtures --build build/probe
 
-RUN = make $@ on $$(git describe --always --dirty), $$(date -u +%F), $$(nproc) cores
+# the reports themselves do not make a run dirty, so make report can write all of them on one commit
+RUN = make $@ on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!report' || echo -dirty), $$(date -u +%F), $$(nproc) cores
 KIT_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 
 report: report-generator report-char report-strikes
