@@ -2,40 +2,40 @@
 
 # Generator figures
 
-Run: make report on d482e57, 2026-12-20, 8 cores
+Run: make report-generator on c09a654, 2026-12-20, 8 cores
 
 | | hg_dly2_1 | hg_dice_1 | dice22 |
 |---|---|---|---|
-| transistors (fingers) | 8 (8) | 26 (27) | 22 (22) |
-| gate columns | 4 | 20 | 17 |
-| sites | 9 | 45 | 37 |
-| area (um2) | 16.33 | 81.65 | 67.13 |
-| bound (sites) | 9 | 16 | 35 |
-| gap (sites) | 0 | 29 | 2 |
+| transistors (fingers) | 8 (8) | 26 (34) | 22 (22) |
+| gate columns | 4 | 26 | 17 |
+| sites | 9 | 58 | 37 |
+| area (um2) | 16.33 | 105.24 | 67.13 |
+| bound (sites) | 9 | 21 | 35 |
+| gap (sites) | 0 | 37 | 2 |
 | spread placement | no | yes | yes |
-| least pair spacing (um) | no pairs | 2.170 (X1_X2) | 2.158 (X1_X2) |
-| placement CPU, this placement (s) | 0.3 | 157.9 | 141.4 |
+| least pair spacing (um) | no pairs | 2.019 (X2_X3) | 2.158 (X1_X2) |
+| placement CPU, this placement (s) | 0.2 | 177.2 | 169.7 |
 | routed | yes | yes | yes |
-| routing CPU, this placement (s) | 1.5 | 16.3 | 41.3 |
-| placement and routing CPU, all attempts (s) | 2.3 | 908.1 | 606.5 |
-| z3 resource count | 8.13e+05 | 7.46e+06 | 6.26e+06 |
+| routing CPU, this placement (s) | 1.4 | 31.8 | 52.7 |
+| placement and routing CPU, all attempts (s) | 2.1 | 1787.6 | 733.0 |
+| z3 resource count | 8.13e+05 | 1.08e+07 | 6.26e+06 |
 | attempts | 1 | 5 | 4 |
-| vias | 4 | 31 | 24 |
+| vias | 4 | 33 | 24 |
 
 ## Attempts
 
 | cell | attempt | sites | spread | placement CPU (s) |
 |---|---|---|---|---|
-| hg_dly2_1 | 1 | 9 | no | 0.3 |
-| hg_dice_1 | 1 | 23 | no | 98.0 |
-| hg_dice_1 | 2 | 25 | no | 124.0 |
-| hg_dice_1 | 3 | 41 | yes | 133.1 |
-| hg_dice_1 | 4 | 43 | yes | 133.9 |
-| hg_dice_1 | 5 | 45 | yes | 157.9 |
-| dice22 | 1 | 22 | no | 54.4 |
-| dice22 | 2 | 24 | no | 41.9 |
-| dice22 | 3 | 35 | yes | 150.5 |
-| dice22 | 4 | 37 | yes | 141.4 |
+| hg_dly2_1 | 1 | 9 | no | 0.2 |
+| hg_dice_1 | 1 | 30 | no | 308.9 |
+| hg_dice_1 | 2 | 31 | no | 245.3 |
+| hg_dice_1 | 3 | 54 | yes | 214.7 |
+| hg_dice_1 | 4 | 56 | yes | 196.5 |
+| hg_dice_1 | 5 | 58 | yes | 177.2 |
+| dice22 | 1 | 22 | no | 59.6 |
+| dice22 | 2 | 24 | no | 45.2 |
+| dice22 | 3 | 35 | yes | 188.9 |
+| dice22 | 4 | 37 | yes | 169.7 |
 
 ## Routes refused
 
