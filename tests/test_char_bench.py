@@ -123,4 +123,5 @@ def test_lef_without_size_fails(tmp_path):
 def test_project_cells_are_read():
     cell = read_cell("hg_dice_1", ROOT / "cells" / "hg_dice_1" / "hg_dice_1.spice",
                      ROOT / "cells" / "hg_dice_1" / "hg_dice_1.toml", ROOT / "lef" / "hg_dice_1.lef")
-    assert cell.kind == "latch" and sorted(cell.inputs) == ["D", "GATE"] and cell.area == pytest.approx(81.648)
+    # 58 sites of 0.48 um at the 3.78 um row height
+    assert cell.kind == "latch" and sorted(cell.inputs) == ["D", "GATE"] and cell.area == pytest.approx(58 * 0.48 * 3.78)
