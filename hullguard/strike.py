@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .char.bench import gather
 from .char.measure import integral, sample
-from .char.spice import OPTIONS, CharError, Counter, Deck, load_toml, run
+from .char.spice import OPTIONS, CharError, Counter, Deck, bench_environment, load_toml, run
 
 NS = 1e-9
 FC = 1e-15
@@ -116,6 +116,13 @@ def level(latch, node, stored):
 
 # one run
 
+def latch_lines(title, header, latch, vdd):
+    """Title, models, netlist and supplies of a bench deck, and the latch as xdut with Q loaded by 1 fF."""
+    return [title, f".include {Path(header).resolve()}", f".include {latch.netlist.resolve()}", OPTIONS,
+            f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0",
+            "xdut " + " ".join(port.lower() for port in latch.ports) + f" {latch.name}", "cload q 0 1f"]
+
+
 class Bench:
     def __init__(self, header, vdd, folder, counter, slots, judge=JUDGE, tolerance=TOLERANCE):
         self.header = Path(header)
@@ -130,13 +137,10 @@ class Bench:
         """strikes: [(node, high, charge in fC)]. D turns to the other value after GATE falls."""
         vdd = self.vdd
         start = CLOSE + STRIKE
-        lines = [title, f".include {self.header}", f".include {latch.netlist.resolve()}", OPTIONS,
-                 f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0",
-                 "xdut " + " ".join(port.lower() for port in latch.ports) + f" {latch.name}",
-                 f"vgate gate 0 pwl(0 {vdd:g} {CLOSE - EDGE / 2:.6g} {vdd:g} {CLOSE + EDGE / 2:.6g} 0)",
-                 f"vd d 0 pwl(0 {vdd * stored:g} {MOVE - EDGE / 2:.6g} {vdd * stored:g} "
-                 f"{MOVE + EDGE / 2:.6g} {vdd * (1 - stored):g})",
-                 "cload q 0 1f"]
+        lines = latch_lines(title, self.header, latch, vdd) + [
+            f"vgate gate 0 pwl(0 {vdd:g} {CLOSE - EDGE / 2:.6g} {vdd:g} {CLOSE + EDGE / 2:.6g} 0)",
+            f"vd d 0 pwl(0 {vdd * stored:g} {MOVE - EDGE / 2:.6g} {vdd * stored:g} "
+            f"{MOVE + EDGE / 2:.6g} {vdd * (1 - stored):g})"]
         for index, (node, high, charge) in enumerate(strikes):
             lines.append(strike_lines(index, node, high, charge, start))
         stop = start + self.judge
@@ -291,13 +295,6 @@ def read_cell_file(path):
     return strike["storage"], strike.get("gates", {})
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise StrikeError(f"{name} is not set (the bench runs under signoff run)")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hullguard.strike")
     parser.add_argument("cell")
@@ -307,13 +304,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-        folder = Path(environment("SIGNOFF_DIR"))
         try:
-            vdd = float(environment("SIGNOFF_VDD"))
-        except ValueError:
-            raise StrikeError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']}, not a number")
+            header, netlist, folder, vdd = bench_environment()
+        except CharError as error:
+            raise StrikeError(str(error)) from None
         storage, gates = read_cell_file(Path(arguments.cells_dir) / arguments.cell / f"{arguments.cell}.toml")
         latch = read_latch(arguments.cell, netlist, storage, gates)
         kit = read_latch(KIT_LATCH, arguments.kit, KIT_STORAGE)

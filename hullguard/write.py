@@ -11,8 +11,8 @@ import numpy as np
 
 from .char.bench import gather
 from .char.measure import sample
-from .char.spice import OPTIONS, CharError, Counter, Deck, load_toml, run
-from .strike import StrikeError, read_latch
+from .char.spice import CharError, Counter, Deck, bench_environment, load_toml, run
+from .strike import StrikeError, latch_lines, read_latch
 
 NS = 1e-9
 PS = 1e-12
@@ -115,13 +115,10 @@ class Bench:
         gate = [(0, vdd), (CLOSE - EDGE / 2, vdd), (CLOSE + EDGE / 2, 0),
                 (OPEN - EDGE / 2, 0), (OPEN + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0)]
         data = [(0, old), (MOVE - EDGE / 2, old), (MOVE + EDGE / 2, new)]
-        lines = [f"{latch.name} write of {value} over {1 - value}, GATE high {width / PS:.1f} ps",
-                 f".include {self.header.resolve()}", f".include {latch.netlist.resolve()}", OPTIONS,
-                 f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0",
-                 "xdut " + " ".join(port.lower() for port in latch.ports) + f" {latch.name}",
-                 "vgate gate 0 pwl(" + " ".join(f"{t:.6g} {v:g}" for t, v in gate) + ")",
-                 "vd d 0 pwl(" + " ".join(f"{t:.6g} {v:g}" for t, v in data) + ")",
-                 "cload q 0 1f"]
+        title = f"{latch.name} write of {value} over {1 - value}, GATE high {width / PS:.1f} ps"
+        lines = latch_lines(title, self.header, latch, vdd) + [
+            "vgate gate 0 pwl(" + " ".join(f"{t:.6g} {v:g}" for t, v in gate) + ")",
+            "vd d 0 pwl(" + " ".join(f"{t:.6g} {v:g}" for t, v in data) + ")"]
         return Deck("\n".join(lines) + "\n", f"tran {STEP / 10:.4g} {stop:.6g} 0 {STEP:.4g}", stop)
 
     def write(self, latch, value, width, tag=None):
@@ -171,13 +168,6 @@ def range_width(path):
     return width * PS, storage
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise WriteError(f"{name} is not set (the bench runs under signoff run)")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hullguard.write")
     parser.add_argument("cell")
@@ -185,13 +175,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-        folder = Path(environment("SIGNOFF_DIR"))
         try:
-            vdd = float(environment("SIGNOFF_VDD"))
-        except ValueError:
-            raise WriteError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']}, not a number")
+            header, netlist, folder, vdd = bench_environment()
+        except CharError as error:
+            raise WriteError(str(error)) from None
         width, storage = range_width(Path(arguments.cells_dir) / arguments.cell / f"{arguments.cell}.toml")
         try:
             latch = read_latch(arguments.cell, netlist, storage)

@@ -140,3 +140,11 @@ def test_range_width_of_the_sweep_agrees_with_this_bench(tmp_path):
         bench = Bench(header, 1.08, tmp_path / f"runs{share:g}", Counter(), threading.BoundedSemaphore(1))
         results.append(bench.write(latch, 1, share * width).written)
     assert results == [True, False]
+
+
+def test_garbled_supply_fails(monkeypatch, capsys, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2V")
+    assert write.main(["hg_dice_1"]) == 1
+    assert "SIGNOFF_VDD is 1.2V, not a number" in capsys.readouterr().err

@@ -62,6 +62,20 @@ def load_corners(path=LIMITS):
     return corners
 
 
+def bench_environment():
+    """Header, netlist, run folder and supply that signoff run gives a command bench."""
+    values = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        values[name] = os.environ.get(name)
+        if not values[name]:
+            raise CharError(f"{name} is not set (the bench runs under signoff run)")
+    try:
+        vdd = float(values["SIGNOFF_VDD"])
+    except ValueError:
+        raise CharError(f"SIGNOFF_VDD is {values['SIGNOFF_VDD']}, not a number") from None
+    return Path(values["SIGNOFF_HEADER"]), Path(values["SIGNOFF_NETLIST"]), Path(values["SIGNOFF_DIR"]), vdd
+
+
 def kit_dir():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
