@@ -8,6 +8,7 @@ STAMP := $(VENV)/.installed
 CONFIG := signoff/hullguard.toml
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all test cells cell views template signoff report report-generator report-char report-strikes report-sizing report-sizing-points clean
 .DELETE_ON_ERROR:
@@ -61,9 +62,12 @@ $(KIT_LATCH):
 signoff: $(KIT_LATCH)
 	signoff run $(CONFIG)
 
-# generator figures of the cells and of the DICE probe, not part of all
-build/probe/place/dice22.json: tests/fixtures/dice22/dice22.spice tests/fixtures/dice22/dice22.toml tech/sg13g2_template.toml $(wildcard hullguard/layout/*.py) $(STAMP)
-	$(PYTHON) -m hullguard.layout dice22 --cells tests/fixtures --build build/probe
+# generator figures of the cells and of the DICE probes, not part of all
+PROBES := dice22 dice_gate3
+
+build/probe/place/%.json: tests/fixtures/$$*/$$*.spice tests/fixtures/$$*/$$*.toml tech/sg13g2_template.toml $(wildcard hullguard/layout/*.py) $(STAMP)
+	rm -f $@
+	$(PYTHON) -m hullguard.layout $* --cells tests/fixtures --build build/probe || test -f $@
 
 # the reports themselves do not make a run dirty, so make report can write all of them on one commit
 RUN = make $@ on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!report' || echo -dirty), $$(date -u +%F), $$(nproc) cores
@@ -71,9 +75,11 @@ KIT_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 
 report: report-generator report-char report-strikes
 
-report-generator: cells build/probe/place/dice22.json
+# a probe that does not route still writes its record, so the report shows how far it got
+report-generator: cells
+	$(MAKE) $(foreach probe,$(PROBES),build/probe/place/$(probe).json)
 	$(PYTHON) tools/generator_report.py build/place/hg_dly2_1.json build/place/hg_dice_1.json \
-		build/probe/place/dice22.json --run "$(RUN)" > report/generator.md
+		$(foreach probe,$(PROBES),build/probe/place/$(probe).json) --run "$(RUN)" > report/generator.md
 
 # the kit's cells beside ours at the middle grid point, and the characteriser's cost
 report-char: $(LIBS)

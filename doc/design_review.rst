@@ -992,105 +992,6 @@ Decisions on the generator review
        latch leaves a margin of more than six times (report/generator.md and
        doc/generator.rst).
    * - R18
-     - Metal2 in both directions blocks the block router. The LEF of the
-       earlier spread layout had 55 Metal2 OBS rectangles, 33 of them
-       horizontal and up to 7.9 um long, over 39 of the 52 platform Metal2
-       tracks of the cell. Kit cells use no Metal2.
-     - medium
-     - Keep in-cell Metal2 short or vertical and count the tracks it blocks.
-     - The block issue with OpenROAD.
-   * - R19
-     - Every strip keeps one contact, so the 1.12 um and 0.85 um devices of the
-       transmission gates and the D driver have one contact per source and
-       drain. The effect on delay was not measured.
-     - low
-     - Keep a second contact on wide devices where the inner track is not
-       needed.
-     - An extracted delay with one and with two contacts.
-   * - R20
-     - Later attempts report the compact row bound (16 sites) although
-       attempt 1 proved 23, and mix the spread and compact models in one
-       record.
-     - low
-     - Carry the best proven bound across attempts and mark spread
-       placements.
-     - A unit test of the record.
-   * - R21
-     - The pending rows ``build:hg_dice_1``, ``goals:hg_dice_1.area_um2`` and
-       ``build:contact_pitch`` no longer told the truth, and decisions R7 and
-       R8 describe code that the area cuts have replaced.
-     - medium
-     - Update the rows and the decisions.
-     - The pending list that CI prints.
-
-The reviewer found these parts sound: the row-wise placement, which proves
-23 sites optimal for hg_dice_1 with all ten pairs at 2.0 um or more (least
-2.008 um); identical results under two hash seeds; z3's resource count over
-the rounds of one route; the connectivity cuts, which every connected route
-satisfies; confinement, which did not change a Metal1 result between reach 4
-and 60; the match between z3's feature boxes and the drawing, apart from the
-notch fill, with hg_dly2_1 clean in the reviewer's metal checks; a spread
-placement without pairs, which falls to 0.68 um on X0-X2, so a dropped d_min
-is still caught; the NW.d limit against the NWell at 1.75 um in all 84 kit
-cells; and the bounds of the third solve.
-
-Decisions on the generator review
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 20 76
-
-   * - #
-     - Outcome
-     - Action
-   * - R11
-     - fixed
-     - hg_dice_1 was first taken out of the cell list and the sign-off list,
-       and a build that finds no route still writes its placement record.
-       After the changes under R13 it builds on attempt 5 and is back in both
-       lists, with drc, abutment, lvs, pex, lef and original passing in
-       ``signoff run``.
-   * - R12
-     - fixed
-     - Each attempt checks maze proposals in Metal1 and then in Metal2, so
-       z3 never searches alone in the build (hullguard/layout/__main__.py).
-   * - R13
-     - partly fixed, listed
-     - Four changes together route hg_dice_1 on its 45-site spread placement
-       (81.65 um2): a node beside another net's via pays for the via in the
-       maze; after the first round the maze rips up only nets with an
-       overused node; z3's unsat core weighs ten times one round of overuse
-       and reroutes its nets; the third solve of a spread placement holds the
-       pairs at d_min only and penalises the most nets across one slot
-       boundary. The nodes freed for area cuts now stay free for later
-       proposals, which was why z3 refused the same core on every legal
-       proposal. Other cost settings, wider placements (up to 55 sites),
-       wider confinement and z3 repairing a proposal around its overused
-       nodes gave no route in runs of this issue. The compact placements still
-       find none, and the saved-placement test was not written, because a
-       placement of hg_dice_1 takes about two minutes. Pending rows
-       ``build:latch_router`` and ``goals:hg_dice_1.area_um2``.
-   * - R14
-     - still open, listed
-     - ``place_route_cpu_s`` and the CPU of each placement attempt are in the
-       placement record and in report/generator.md. The limits were not
-       changed. Pending row ``build:latch_generator_time``.
-   * - R15
-     - partly fixed
-     - The draft repair was dropped and the freed nodes are kept across
-       negotiations (R13). Reusing the first solve and per-check limits wait
-       for a router that routes compact placements, under
-       ``build:latch_router``.
-   * - R16
-     - fixed
-     - The area cut offers the other pad direction
-       (hullguard/layout/route.py), with a unit test in tests/test_route.py.
-   * - R17
-     - still open, listed
-     - The limit stays at 5e7 until a latch routes, under
-       ``build:latch_router``.
-   * - R18
      - still open, listed
      - hg_dice_1 is built with Metal2 in both directions. The blocked tracks
        are checked with OpenROAD in the block issue, pending row
@@ -1109,3 +1010,326 @@ Decisions on the generator review
      - fixed
      - The pending rows were rewritten. R7 and R8 above stay as the record of
        their time.
+
+Third round: routability in the placement
+-----------------------------------------
+
+After the sized hg_dice_1 routed only on a spread placement of 58 sites, the
+plan gained routability in the placement, gate straps, Metal2 on its own
+pitch, a stronger router, wiring-aware sizing and the paper's own injection.
+One reviewer with no part in the change read the requirements, the whole plan
+and the change, and worked cases through the kit's rules and the project's
+code. The findings and the plan's fixes are those of the plan's review. The
+last column says what covers each in the repository after the routable-latch
+issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 19
+     - The area goal cannot be met at the drawn sizing with same-net columns
+       alone: with 18 PMOS and 16 NMOS fingers at most 9 columns can hold
+       both, which leaves 25 gate columns and 28 sites against 25 sites. The
+       sweep's bound counted the PMOS row alone.
+     - high
+     - The bound is the placer's own, over both rows, with same-net sharing,
+       split columns and the pairs.
+     - ``column_bound`` in hullguard/layout/place.py, in the placement model
+       and in build/place/CELL.json (``column_bound_sites``);
+       tests/test_capacity.py gives 25 columns and 28 sites without split
+       columns and 25 sites with them. tools/sizing.py reports the same bound.
+       hg_dice_1 is drawn at 36 sites, over the goal, on
+       signoff/pending.
+   * - 20
+     - The CI budget breaks: the sized hg_dice_1 took 1392 to 1788 s of one
+       core over five placements.
+     - high
+     - CI ends within 60 minutes on 2 cores, release 1 is budgeted at 100
+       core-minutes, and each latch places and routes within 120 s of one
+       core over all attempts.
+     - report/generator.md gives the placement and routing CPU of every
+       attempt. CI stage times are in the closing note of each issue.
+   * - 21
+     - A test that wants the exact router to prove the 30-site placement
+       unroutable pins the old grid, and a slot count that ignores the pad
+       end caps disagrees with the router.
+     - medium
+     - The old proof is kept as a measurement below. The bound counts slots
+       with the router's own rules, and tests hold a placement one over its
+       capacity and the routed 58-site placement.
+     - tests/test_capacity.py: twelve nets across one cut against 11 slots
+       are refused, eleven pass, the 58-site record of the generator of
+       27b63c6 (tests/fixtures/hg_dice_1_spread) is accepted, and a capacity
+       just inside and just past its peak of 6. tests/test_graph.py shows
+       that on the new rows only nodes of one row in neighbouring columns
+       conflict, so a pad on the middle row blocks no other row.
+   * - 22
+     - The wiring-aware sizing loop can cycle between light and heavy
+       layouts.
+     - medium
+     - Each sweep point carries wiring estimated from its own fingers and
+       spans, at most two passes, and a difference over 10 % is listed.
+     - Nothing yet. It comes with the DICE sizing issue, pending row
+       ``build:dice_chosen_point``.
+   * - 23
+     - The paper's voltage injection was undefined: a source tied to a node
+       decides the answer itself.
+     - medium
+     - The source is switched in only during the pulse, drives towards the
+       opposite rail, and sg13g2_dlhq_1 must upset under it.
+     - Nothing yet. It comes with the LIHL issue, pending row
+       ``build:hg_lihl_1``.
+   * - 24
+     - A block of the platform's flow stopped in the detailed router's pin
+       access with no access point for D of hg_dice_1 (DRT-0073): a Metal1
+       bar 0.16 um tall with Metal1 obstruction close above and below.
+     - high
+     - Every pin offers a legal Via1 landing on a platform Metal2 track, and
+       a short OpenROAD run on a row of every cell checks pin access in the
+       tests.
+     - tools/pin_access.py and tests/test_pin_access.py: every signal pin of
+       every committed LEF has an access point at the seven site offsets in
+       both orientations of a row, and a 0.16 um bar between obstructions
+       fails while a 0.21 um one passes. The generator offers only pin bars
+       where the platform's Via1 pad lands at every offset
+       (tests/test_graph.py).
+
+Measurements kept from the old grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The session that filed the routable-latch issue ran an exact CP-SAT router on
+the old generator's own routing graph and conflicts, with Metal2 on every
+column, on attempt 1 of the sized hg_dice_1 (30 sites). It proved that no
+route exists (INFEASIBLE in 172 s of one core), and the proof stood with the
+pad features, the corner rules or the V1.b via pairs dropped, and in 0.6 s
+with Metal1 alone. Allowing gate contacts on every track of the band, or
+Metal2 at a spacing that made all seven tracks usable, each turned the proof
+into an undecided run. These figures belong to the old grid and are not a
+test.
+
+A single-commodity-flow CP-SAT router on the new graph (eight workers, no
+objective) decided nothing within 600 s on a 30-site placement of hg_dice_1
+with at most 7 nets across a cut, and on the 9-site hg_dly2_1 it proved its
+fewest-edges route in 27 s. An exact repair of the maze's last conflicts in
+windows of 8 to 27 columns, with the wiring outside kept, was infeasible in
+the small windows and undecided in the large ones within 1 deterministic
+second. Neither is part of the generator.
+
+Review of the routable-latch change
+-----------------------------------
+
+The generator of the routable-latch issue changes the plan's routing fabric:
+the routing rows are the platform's Metal2 tracks, each diffusion has one
+contact, gate contacts may stand on any row of the band, split columns and
+straps join the placement, the placer carries the cut capacity, and the router
+is a negotiated-congestion maze with area growth whose proposals z3 checks.
+doc/generator.rst describes it. One reviewer with no part in the work read the
+plan, the issue, doc/generator.rst, the code and the tests of hullguard/layout
+and tools/pin_access.py, and ran generator builds of the cells, the probes and
+test cases of its own, ``signoff run`` of drc, abutment, lvs, lef, original,
+pex and rebuilt on a copy, the kit's decks on poly and contact probes,
+tools/pin_access.py on built and edited LEFs, bus placements routed by the
+maze, a schedule forced to refuse, a CP-SAT profile, the full test suite and
+an OpenROAD floorplan. A routed block, an exact decision on the bus,
+characterisation and the benches were not run. The working tree changed while
+the review ran, and the reviewer marked what was only read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Covered by
+   * - R22
+     - GATE of hg_dice_1 had no access point at 10 of the 14 placements of
+       tools/pin_access.py (DRT-0073) on the LEF that the code of the time
+       wrote. The committed LEF was older and passed. Clearing the Metal2 on
+       the rows above the bar made it pass.
+     - high
+     - Keep a Metal2 lane along the track clear near the bar, and check pin
+       access on the LEF that the build writes.
+     - Pin access in CI on the committed LEF, which ``rebuilt`` compares with
+       the built one, and a case that must fail.
+   * - R23
+     - The first wider keepout (the bar's row and one row either side) left
+       hg_dice_1 with no route on any of its three placements.
+     - high
+     - Count each pin's keepout in the placement and measure the capacity
+       again.
+     - A build of hg_dice_1 from an empty build folder, then pin access.
+   * - R24
+     - ``make test`` failed: a test placed hg_dice_1 with a 0.3 s limit, and
+       the constructed hint exceeds the capacity at every one of its 400
+       orders, so CP-SAT found nothing in time.
+     - high
+     - Make the construction honour the capacity, or give no hint over it.
+     - The full test suite.
+   * - R25
+     - The committed LEFs and signoff/pending described an earlier layout.
+     - medium
+     - Regenerate lef/ from an empty build folder before committing, and keep
+       a pending row for the time budget.
+     - ``rebuilt`` in ``signoff run``; the pending list.
+   * - R26
+     - The count of 11 slots overstated the router: on a legal bus of 24
+       inverters the maze routed 5 and 7 crossing nets and refused 9 and 11,
+       every crossing on Metal2. Gate contacts may stand on 1.26, 2.1 and
+       2.52 um, and pins may lie outside a net's span. The capacity tests
+       used placements that build_grid refuses, and check_capacity can never
+       refuse in the build, since the placer asks for less.
+     - medium
+     - Count only Metal1 rows that no gate contact can take, use buildable
+       placements in the tests, and calibrate on the bus.
+     - tests/test_capacity.py on buildable placements.
+   * - R27
+     - The 120 s budget holds only when the first attempt routes. A refused
+       attempt cost 52 to 75 s of maze, and three refused attempts took 297
+       to 344 s.
+     - medium
+     - Stop a negotiation when the overused count stops falling, reuse the
+       width solve, and set the counts for a worst case of 120 s.
+     - A benchmark with a forced refusal.
+   * - R28
+     - The cells' Metal2 is a wall for the block router: hg_dice_1 obstructs
+       42 of the 42 platform vertical Metal2 tracks over it, hg_dly2_1 11 of
+       11, and raising the maze's Metal2 cost a hundredfold still left 7 of
+       11 blocked in hg_dly2_1.
+     - medium
+     - Price Metal2 above Metal1, bound the blocked tracks, and measure the
+       cost in a routed block.
+     - The routed block.
+   * - R29
+     - The record wrote ``slots`` twice, so tools/generator_report.py failed
+       on every real record while its test, on a written record, passed.
+     - medium
+     - Rename the key, and test the report on a record that the generator
+       writes.
+     - tests/test_generator_report.py
+   * - R30
+     - hg_case_split, placed at its bound with split columns, was refused by
+       the maze on every attempt, and no test routed the compact hg_dice_1.
+     - medium
+     - Route the split case in its test, and route a saved compact
+       hg_dice_1.
+     - tests/test_route.py
+   * - R31
+     - The widest devices have one contact a side where kit cells have two or
+       three, and the extraction carries no contact resistance (17 to 22 ohm
+       each), so no bench sees it. About 1 % of drive by estimate.
+     - low
+     - A second contact where the row beside is free, or the resistance in
+       the write bench.
+     - The write rows with and without it.
+   * - R32
+     - The compact hg_dice_1 still extracts 26.6 fF of wiring (d_int 7.8 fF,
+       X2 4.1 fF), against 9.4 fF in sg13g2_dlhq_1, and the router has no
+       length term.
+     - low
+     - A length term in the maze, or a clean-up after z3 accepts.
+     - The pex figure per node.
+   * - R33
+     - The comment on the resource limit gave 7.5e6 where the latch spends
+       4.3e6, ``prune`` in maze.py was never called, and the probe rule kept
+       an old record when the generator failed before writing one.
+     - low
+     - Correct the comment, delete ``prune``, and delete the probe's record
+       before each run.
+     - Reading.
+
+The reviewer found these parts sound: split columns and straps under Gat.b,
+Gat.d, Cnt.b, Cnt.e and Cnt.f in the kit's main and maximal decks on
+hg_dice_1, the two probes and seven cases of the reviewer's own, among them
+straps beside a split column, a long-channel split column and shared contacts
+between devices of different widths; the narrow limits of 0.45 and 0.86 um,
+which meet Cnt.e and Gat.d at 1.26 and 2.1 um exactly; the author's figures
+for hg_dice_1 (36 sites, bound 25, peak 5) and the probes; identical results
+on repeat runs and under two hash seeds; the seven site offsets, which a
+floorplan of the platform's flow confirms; the bar's geometry for the pad of
+Via1_XX; the cumulative constraint against the crossing count; z3's unknown
+failing the build and the area cut's escapes.
+
+Decisions on the review of the routable-latch change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 76
+
+   * - #
+     - Outcome
+     - Action
+   * - R22
+     - fixed
+     - OpenROAD's pin access places a via with a Metal2 stub of 0.7 um along
+       the track (three wire widths and the extension), and cases written
+       for it showed that two clear rows on one side pass and one clear row
+       on either side fails (tests/cases/pin_access_lane). Each pin bar is
+       now offered with its stub up or down, with the Metal2 within M2.b of
+       the via pad and the stub kept clear. tests/test_pin_access.py checks
+       every committed LEF at the seven offsets in both orientations, and
+       ``rebuilt`` fails when the committed LEF is not the built one.
+   * - R23
+     - fixed
+     - With the one-sided lane, hg_dice_1 routes on its first placement
+       again (report/generator.md). Pins are not counted in the placement.
+   * - R24
+     - partly fixed
+     - The test was rewritten on a hand placement of hg_case_strap. The
+       construction still ranks orders over the capacity behind those
+       within it and gives CP-SAT the best one, which CP-SAT repairs within
+       its limit on hg_dice_1 and the probes.
+   * - R25
+     - fixed
+     - lef/, lib/ and verilog/ are rebuilt from an empty build folder before
+       the commit, and ``build:latch_generator_time`` stays on
+       signoff/pending for the worst case.
+   * - R26
+     - fixed
+     - The slots of a cut are the eight Metal2 rows, since a gate contact may
+       take any Metal1 row between the strips. The capacity tests place a
+       bus of 24 inverters legally (build_grid accepts it): nine
+       nets across one cut are refused and eight pass. The capacity asked of
+       the placer stays at 5 from the measurements in doc/generator.rst.
+   * - R27
+     - partly fixed, listed
+     - The maze stops when its fewest overused nodes have not fallen for 100
+       rounds, and a maze that does not converge refuses the placement at
+       once instead of starting another negotiation. The width solve is not
+       reused. Pending row ``build:latch_generator_time``.
+   * - R28
+     - listed
+     - Every Metal2 shape is an obstruction in the LEF and
+       report/generator.md counts the platform tracks obstructed. The cost
+       is measured in the routed block, pending row ``build:block``.
+   * - R29
+     - fixed
+     - The key is ``cut_slots``, and tests/test_generator_report.py reads a
+       record that the generator writes for hg_dly2_1.
+   * - R30
+     - fixed, with a listed miss
+     - tests/test_route.py routes the saved 36-site placement of hg_dice_1
+       (tests/cases/hg_dice_1_compact). The split case is routed in its test
+       and fails: with four pins in five sites the pins' clearance leaves the
+       maze no legal proposal. The test stays as an expected failure.
+   * - R31
+     - none for now
+     - One contact a side keeps the rows 1.26 and 2.52 um free over the
+       widest devices, which the routing needs. The write bench does not
+       add the contact resistance.
+   * - R32
+     - listed
+     - The wiring is the next issue's: the sizing loads each point with the
+       wiring of its layout (pending row ``build:dice_chosen_point``).
+   * - R33
+     - fixed
+     - The comment gives about 4e6, ``prune`` is gone, and the probe rule
+       deletes the old record first.

@@ -57,7 +57,7 @@ The placement of hg_dice_1 at its first widths, before the sizing sweep (doc/sou
      - feasible
      -
 
-The run with pairs proved its width, while the run without pairs stopped at 22 sites with a bound of 16. The pairs therefore cost at least one site and at most seven in placement. Neither compact placement has been routed. The drawn hg_dice_1, at the sized widths, comes from a spread placement of 58 sites, where every device has its own diffusion, so its width is set by the router rather than by the pairs. Its compact placements of 30 and 31 sites, with the ten pairs, were not routed either. Its claimed spacings are listed below (build/place/hg_dice_1.json of the run in report/generator.md), and the spacing bench that measures them in the extracted layout comes with a later issue.
+The run with pairs proved its width, while the run without pairs stopped at 22 sites with a bound of 16. The pairs therefore cost at least one site and at most seven in placement. Neither placement was routed by the generator of that time. The drawn hg_dice_1, at the sized widths, comes from a compact placement that the placer keeps within the router's capacity (doc/generator.rst), so its width is set by the routing capacity as much as by the pairs. Its claimed spacings are listed below (build/place/hg_dice_1.json of the run in report/generator.md), and the spacing bench that measures them in the extracted layout comes with a later issue.
 
 .. list-table::
    :header-rows: 1
@@ -65,22 +65,22 @@ The run with pairs proved its width, while the run without pairs stopped at 22 s
    * - Pair
      - Claimed spacing (um)
    * - X0-X2
-     - 4.210
+     - 2.045
    * - X1-X3
-     - 5.310
+     - 10.532
    * - X0-X1
-     - 2.041
+     - 4.951
    * - X1-X2
-     - 7.982
+     - 2.720
    * - X2-X3
-     - 2.019
+     - 2.428
    * - X3-X0
-     - 2.335
+     - 2.041
    * - gate_b1-gate_b2
-     - 2.170
+     - 2.680
    * - gate_b1-gate2
-     - 9.310
+     - 2.170
    * - gate1-gate_b2
-     - 5.780
+     - 5.740
    * - gate1-gate2
-     - 12.920
+     - 5.230

@@ -123,7 +123,7 @@ Sizing sweep
 ``tools/sizing.py`` (``make report-sizing``) sizes both latches on their schematics. It multiplies the committed widths of three groups together: the storage devices (every device of C1 to C4 in hg_lihl_1), the transmission gates and the D driver, by factors of 0.7, 1.0 and 1.4, of 1.5, 2.0 and 3.0, and of 1.5 and 2.0, on a 0.01 um grid with 0.30 um as the least width. A first sweep (run on ad98490) took gate factors of 1.0 to 2.0 and driver factors of 1.0 and 1.5. There 18 of its 24 points with a gate or driver factor of 1.0 wrote nothing at some write point, and none of the four best DICE points wrote in every mismatch sample, so the grid was moved to wider transmission gates and drivers. Every point is judged as follows.
 
 1. The least GATE-high width that writes each value is searched (``tools/latch_bench.py``, 20 to 2000 ps in 10 steps) at ss, sf and fs, 1.08 V, -40 C and 125 C. A point that does not write at one of these twelve points is refused. Otherwise its range width W is the slowest of the twelve writes over 0.8, so every point writes within 0.8 W.
-2. The least pair charge of the six pairs and both stored values is found with the strike bench's search at the typical corner, with the D-to-Q delay beside sg13g2_dlhq_1's and the site count that the placement's row bound gives.
+2. The least pair charge of the six pairs and both stored values is found with the strike bench's search at the typical corner, with the D-to-Q delay beside sg13g2_dlhq_1's and the placer's bound over both rows in sites (doc/generator.rst). The run named below gave the bound of the PMOS row alone, which was 21 to 23 sites for hg_dice_1.
 3. A point whose W is over 1000 ps is listed and never picked. This bound is the project's. The first sweep chose an LIHL point with W = 2489 ps, which would ask the users for a GATE pulse ten times that of sg13g2_dlhq_1 at the slow corner (236 ps in the kit's Liberty).
 4. Accepted points are ranked by least pair charge, and among the points within 5 % of the best the one with the smallest W comes first.
 5. The ranked points are tried in turn, at most four, with 100 mismatch samples (seeds 1 to 100, the kit's mismatch section of the corner) at the skewed corner, temperature and value with the slowest write, each a single pass or fail write at 0.8 W. The first point whose samples all write is chosen.
@@ -140,4 +140,4 @@ hg_lihl_1   1, 2, 2              3.00 / 6.00            999       799 ps, ss, -4
 
 The DICE point with the highest least pair charge (storage 1.4, gate 3, driver 2, 13.02 fC) wrote in 97 of 100 samples at fs, -40 C, and the LIHL point with 12.00 fC (storage 1, gate 3, driver 2) in 99 of 100, so both were passed over. For hg_lihl_1 the slowest skewed write is at fs, -40 C, writing 1. Every hg_lihl_1 point with a storage factor of 1.4 failed to write a 1 at ss, -40 C within 2000 ps. The schematic of hg_lihl_1 carries the chosen widths, and its cell file carries W rounded up to the picosecond.
 
-The layout generator routes no placement of the chosen hg_dice_1. Its transmission gates split into three fingers each and its D driver into four and two, 38 devices in all, and in a run of the generator of 604380c on each of its five placements (35 and 37 sites compact, 62, 64 and 66 sites spread) the maze found no legal proposal in Metal1 nor with Metal2. hg_dice_1 is therefore drawn at storage 1, gate 2 and driver 2 (transmission gates 1.70 / 2.24 um, 34 devices), which routes on its fifth placement of 58 sites. That point writes at all twelve write points with W = 221 ps (slowest write 176 ps at ss, -40 C, writing 1) and has a least pair charge of 9.19 fC, 5 % under the chosen point's. It was not chosen because it wrote in only 98 of 100 mismatch samples at its worst skewed point (fs, -40 C, writing 1, report/sizing_points.md). The sized cell that the chosen point asks for stays on signoff/pending until the generator routes it.
+The layout generator of 604380c routed no placement of the chosen hg_dice_1. Its transmission gates split into three fingers each and its D driver into four and two, 38 devices in all, and on each of its five placements (35 and 37 sites compact, 62, 64 and 66 sites spread) the maze found no legal proposal in Metal1 nor with Metal2. hg_dice_1 is therefore drawn at storage 1, gate 2 and driver 2 (transmission gates 1.70 / 2.24 um, 34 devices). That point writes at all twelve write points with W = 221 ps (slowest write 176 ps at ss, -40 C, writing 1) and has a least pair charge of 9.19 fC, 5 % under the chosen point's. It was not chosen because it wrote in only 98 of 100 mismatch samples at its worst skewed point (fs, -40 C, writing 1, report/sizing_points.md). The present generator routes the chosen point as the probe tests/fixtures/dice_gate3 (report/generator.md), and the sizing that accounts for the wiring of its own layout decides the widths that hg_dice_1 takes (signoff/pending, ``build:dice_chosen_point``).

@@ -1,10 +1,13 @@
+import re
+import threading
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from hullguard.char.bench import Trace, named
+from hullguard.char import bench
+from hullguard.char.bench import Runner, Trace, Wave, constraint_cycles, leakage, named
 from hullguard.char.cell import read_area, read_cell, read_ports
 from hullguard.char.spice import CharError
 
@@ -69,6 +72,58 @@ def test_bench_errors_name_the_run_folder():
         bench(SimpleNamespace(folder=Path("build/char/x/typ")), "d_q/i0_j0")
 
 
+# run lengths and expected levels
+
+def test_run_goes_a_short_tail_past_the_last_window(monkeypatch):
+    decks = []
+    monkeypatch.setattr(bench, "header", lambda corner, netlist: "* header")
+    monkeypatch.setattr(bench, "run", lambda deck, *rest: decks.append(deck) or {"time": None})
+    cell = SimpleNamespace(name="hg_case", netlist="hg_case.spice", instance=lambda: "xdut x a vdd vss hg_case",
+                           node=str.lower, output="X", inputs=["A"])
+    runner = Runner(cell, SimpleNamespace(name="typ", vdd=1.2), "build/char", None, threading.Lock())
+
+    runner.simulate("d_q/i0_j0", {"A": Wave(0)}, 0.001, 3 * NS, 50e-12)
+
+    # 3 ns and a 0.05 ns tail
+    assert decks[0].tran == "tran 5e-12 3.05e-09 0 5e-11"
+
+
+def fake_runner(**members):
+    return SimpleNamespace(folder=Path("build/char"), settle=lambda load_pf: 1 * NS,
+                           cell=SimpleNamespace(output="Q"), note=lambda tag, probes: None, **members)
+
+
+def test_leakage_windows_are_the_last_nanosecond_of_each_state():
+    runs, windows = [], []
+
+    def simulate(tag, waves, load_pf, stop, step, options=""):
+        runs.append(stop)
+        return SimpleNamespace(leakage=lambda begin, end: windows.append((begin, end)) or 1e-10)
+
+    states = [("!A", {"A": 0}, {"A": 0, "X": 1}), ("A", {"A": 1}, {"A": 1, "X": 0})]
+    found = leakage(fake_runner(simulate=simulate), states, "leakage")
+
+    # states held 3 ns each, read over their last 1 ns
+    assert [round(stop / NS, 6) for stop in runs] == [6.0]
+    assert [(round(begin / NS, 6), round(end / NS, 6)) for begin, end in windows] == [(2.0, 3.0), (5.0, 6.0)]
+    assert found == [{"when": "!A", "value": 100.0}, {"when": "A", "value": 100.0}]
+
+
+def test_constraint_run_expects_new_value_after_setup_and_old_after_hold():
+    runs, checks = [], []
+
+    def simulate(tag, waves, load_pf, stop, step, options=""):
+        runs.append(stop)
+        return SimpleNamespace(at=lambda pin, moment, high: checks.append((pin, round(moment / NS, 6), high)) or True)
+
+    probes = {("setup", "rise"): 0.1, ("setup", "fall"): 0.1, ("hold", "rise"): 0.1, ("hold", "fall"): 0.1}
+    constraint_cycles(fake_runner(simulate=simulate), 0, 0, probes, "constraint/i0_j0/s0")
+
+    # with 0.031 ns ramps and a 1 ns write, each check is 1 ns after the later of the GATE and D edges
+    assert checks == [("Q", 2.4465, 1), ("Q", 4.793, 0), ("Q", 7.1395, 0), ("Q", 9.486, 1)]
+    assert [round(stop / NS, 6) for stop in runs] == [9.586]
+
+
 # cell files
 
 def write_case(folder, function="A", pins=None, ports="X A VDD VSS"):
@@ -123,5 +178,8 @@ def test_lef_without_size_fails(tmp_path):
 def test_project_cells_are_read():
     cell = read_cell("hg_dice_1", ROOT / "cells" / "hg_dice_1" / "hg_dice_1.spice",
                      ROOT / "cells" / "hg_dice_1" / "hg_dice_1.toml", ROOT / "lef" / "hg_dice_1.lef")
-    # 58 sites of 0.48 um at the 3.78 um row height
-    assert cell.kind == "latch" and sorted(cell.inputs) == ["D", "GATE"] and cell.area == pytest.approx(58 * 0.48 * 3.78)
+    # a whole number of 0.48 um sites at the 3.78 um row height, as the LEF's SIZE line gives
+    width, height = map(float, re.search(r"SIZE (\S+) BY (\S+) ;", (ROOT / "lef" / "hg_dice_1.lef").read_text()).groups())
+    assert cell.kind == "latch" and sorted(cell.inputs) == ["D", "GATE"]
+    assert height == 3.78 and round(width / 0.48, 6) == round(width / 0.48)
+    assert cell.area == pytest.approx(width * height)

@@ -1,8 +1,12 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
+from hullguard.char import characterise
 from hullguard.char.bench import Wave, full_ramp
-from hullguard.char.characterise import gray_code, neighbour_guess, pick_slowest
+from hullguard.char.characterise import (constraint_table, gray_code, neighbour_guess, pick_slowest,
+                                         width_table)
 from hullguard.char.measure import (bisect, crossing, drive, follow, integral, lockstep, seek, slowest,
                                     transition)
 from hullguard.char.spice import CharError, Corner, Counter, Deck, read_waves, run
@@ -134,6 +138,47 @@ def test_neighbour_guess_extrapolates_along_the_slews():
     guess, width = neighbour_guess(values, slews, 2, 0)
     assert guess == pytest.approx(0.3)
     assert width >= 0.03
+
+
+# constraint and width tables
+
+CASE_RUNNER = SimpleNamespace(cell=SimpleNamespace(name="hg_case"))
+SETUP_HOLD = {("setup", "rise"): 0.12, ("setup", "fall"): 0.31, ("hold", "rise"): -0.07, ("hold", "fall"): 0.55}
+
+
+def test_constraint_searches_keep_their_own_tables(monkeypatch):
+    monkeypatch.setattr(characterise, "constraint_cycles", lambda runner, i, j, probes, tag:
+                        {key: value >= SETUP_HOLD[key] for key, value in probes.items()})
+    tables = constraint_table(CASE_RUNNER)
+
+    for (kind, edge), limit in SETUP_HOLD.items():
+        for row in tables[f"{kind}_{edge}"]:
+            for point in row:
+                assert point["failed"] < limit <= point["value"], (kind, edge)
+
+    # stepping out from 0, setup rise turns at 0.15 after 3 runs and hold fall at 0.75 after 5
+    first = tables["setup_rise"][0][0]
+    assert first["steps"] == 10
+    assert first["value"] - first["failed"] == pytest.approx(0.1 / 2 ** 7)
+    first = tables["hold_fall"][0][0]
+    assert first["steps"] == 10
+    assert first["value"] - first["failed"] == pytest.approx(0.4 / 2 ** 5)
+
+
+def test_width_searches_keep_their_own_tables(monkeypatch):
+    limits = {1: 0.23, 0: 0.71}
+    monkeypatch.setattr(characterise, "width_cycles", lambda runner, j, probes, tag:
+                        {value: width >= limits[value] for value, width in probes.items()})
+    tables = width_table(CASE_RUNNER)
+
+    for value, limit in limits.items():
+        assert len(tables[str(value)]) == 4
+        for point in tables[str(value)]:
+            assert point["failed"] < limit <= point["value"], value
+
+    # stepping out from 0.2, writing 1 turns at 0.3 after 2 runs and writing 0 at 0.9 after 4
+    assert tables["1"][0]["value"] - tables["1"][0]["failed"] == pytest.approx(0.1 / 2 ** 8)
+    assert tables["0"][0]["value"] - tables["0"][0]["failed"] == pytest.approx(0.4 / 2 ** 6)
 
 
 # worst of states

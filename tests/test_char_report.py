@@ -142,6 +142,29 @@ def test_constraint_point_outside_index_fails(tmp_path, capsys):
     fails(capsys, "hold_falling", "outside the index", ours_typ=ours)
 
 
+ONE_AXIS = """library (case) {
+  lu_table_template (one_axis) {
+    variable_1 : input_net_transition;
+    index_1 (%s);
+  }
+  cell (case) { pin (X) { timing () { cell_rise (one_axis) {
+    %s
+    values ("1, 2, 3");
+  } } } }
+}"""
+
+
+@pytest.mark.parametrize("template_index, table_index", [
+    ('"0.0186, 0.0966, 0.174"', 'index_1 ("0.0186, 0.0966, 0.174", "0.3294");'),
+    ("", ""),
+], ids=["two rows", "no row"])
+def test_index_of_other_than_one_row_fails(template_index, table_index):
+    library = case_library(ONE_AXIS % (template_index, table_index))
+    table = library.top.groups[1].groups[0].groups[0].groups[0]
+    with pytest.raises(ReportError, match="no index_1"):
+        lookup(table, library, "case")
+
+
 # report
 
 def test_first_line_says_generated(capsys):

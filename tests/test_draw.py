@@ -66,7 +66,7 @@ def test_delay_cell_gds_has_pin_labels(template, tmp_path):
     cell = read_cell(ROOT / "cells" / "hg_dly2_1", "hg_dly2_1")
     placement = place(cell, template)
     grid = build_grid(placement, template, {cell.power, cell.ground})
-    wiring = route(grid, cell, template, metal2="grid")
+    wiring = route(grid, cell, template)
     path = tmp_path / "hg_dly2_1.gds"
 
     draw(cell, placement, grid, wiring, template, path)

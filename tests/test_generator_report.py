@@ -10,9 +10,13 @@ sys.path.insert(0, str(ROOT / "tools"))
 from generator_report import ReportError, main, read_record  # noqa: E402
 
 RECORD = {"cell": "hg_case_inv3", "transistors": 6, "fingers": 6, "columns": 3, "sites": 4, "area_um2": 7.2576,
-          "bound_sites": 3, "gap_sites": 1, "spread": False, "least_pair": {"pair": "n1_X", "um": 1.66},
-          "solve_cpu_s": 0.1, "routed": True, "rejected": [], "route_cpu_s": 0.5, "place_route_cpu_s": 0.6, "route_rlimit": 123456,
-          "route_attempts": 1, "vias": 0, "attempts": [{"sites": 4, "spread": False, "place_cpu_s": 0.1}]}
+          "bound_sites": 3, "gap_sites": 1, "column_bound_sites": 3, "peak_crossing": {"cut": 3, "x_um": 1.153, "nets": 2},
+          "capacity": 5, "cut_slots": 11, "least_pair": {"pair": "n1_X", "um": 1.66},
+          "solve_cpu_s": 0.1, "routed": True, "rejected": [], "route_cpu_s": 0.5, "place_route_cpu_s": 0.6,
+          "route_rlimit": 123456, "maze_rounds": 7, "route_attempts": 1, "vias": 0, "metal2_rows": 2,
+          "metal2_tracks": 5, "metal2_tracks_blocked": 3,
+          "attempts": [{"sites": 4, "capacity": 5, "peak_crossing": 2, "place_cpu_s": 0.1, "routed": True,
+                        "route_cpu_s": 0.5}]}
 
 
 def write(tmp_path, record, name="hg_case_inv3.json"):
@@ -29,6 +33,9 @@ def test_table_lists_every_figure(tmp_path, capsys):
     assert "| least pair spacing (um) | 1.660 (n1_X) |" in text
     assert "| gap (sites) | 1 |" in text
     assert "| z3 resource count | 1.23e+05 |" in text
+    assert "| peak crossing count (nets) at x (um) | 2 at 1.153 |" in text
+    assert "| capacity asked of the placer, slots at a cut | 5, 11 |" in text
+    assert "| hg_case_inv3 | 1 | 4 | 5 | 2 | 0.1 | 0.5 |" in text
     assert "Run: case" in text
 
 
@@ -75,5 +82,31 @@ def test_unrouted_cell_is_reported(tmp_path, capsys):
 
 
 def test_routed_cell_without_route_figures_fails(tmp_path):
-    with pytest.raises(ReportError, match="route figures"):
+    with pytest.raises(ReportError, match="route figure vias"):
         read_record(write(tmp_path, dict(RECORD, vias=None)))
+
+
+def test_crossing_past_the_slots_fails(tmp_path):
+    crowded = dict(RECORD, peak_crossing={"cut": 3, "x_um": 1.153, "nets": 12})
+
+    with pytest.raises(ReportError, match="12 nets cross one cut, over its 11 slots"):
+        read_record(write(tmp_path, crowded))
+
+
+def test_garbled_crossing_fails(tmp_path):
+    with pytest.raises(ReportError, match="peak_crossing"):
+        read_record(write(tmp_path, dict(RECORD, peak_crossing=7)))
+
+
+def test_record_of_the_generator_is_read(tmp_path, capsys):
+    import subprocess
+
+    run = subprocess.run([sys.executable, "-m", "hullguard.layout", "hg_dly2_1", "--build", str(tmp_path / "build")],
+                         cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stderr
+    path = tmp_path / "build" / "place" / "hg_dly2_1.json"
+
+    assert main([str(path), "--run", "case"]) == 0
+    text = capsys.readouterr().out
+    assert "| routed | yes |" in text
+    assert "| capacity asked of the placer, slots at a cut | 5, 8 |" in text

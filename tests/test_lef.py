@@ -136,11 +136,8 @@ def test_metal2_joined_through_via1(tmp_path):
     vias = [(0.65, 2.90, 0.75, 3.00), (0.15, 2.90, 0.25, 3.00)]
     gds = make_gds(tmp_path / "m2.gds", metal2=metal2, vias=vias)
     blocks = parse(build_lef(gds, "hg_test_1", PINS, LAYERS))
-    assert blocks["Y"]["rects"] == {
-        "Metal1": [(0.1, 2.4, 0.3, 3.2), (0.6, 0.6, 0.8, 3.2)],
-        "Metal2": [(0.1, 2.85, 0.8, 3.05)],
-    }
-    assert blocks["OBS"]["rects"] == {"Metal2": [(0.1, 1.2, 0.8, 1.4)]}
+    assert blocks["Y"]["rects"] == {"Metal1": [(0.1, 2.4, 0.3, 3.2), (0.6, 0.6, 0.8, 3.2)]}
+    assert blocks["OBS"]["rects"] == {"Metal2": [(0.1, 1.2, 0.8, 1.4), (0.1, 2.85, 0.8, 3.05)]}
 
 
 def test_label_on_polygon_edge(tmp_path):

@@ -13,22 +13,28 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
-def graph():
-    template = Template()
-    cell = read_cell(ROOT / "cells" / "hg_dly2_1", "hg_dly2_1")
-    grid = build_grid(place(cell, template), template, {cell.power, cell.ground})
-    return build_graph(grid, cell, template, "grid")
+def template():
+    return Template()
 
 
 @pytest.fixture(scope="module")
-def proposal(graph):
-    return Maze(graph).run()
+def graph(template):
+    cell = read_cell(ROOT / "cells" / "hg_dly2_1", "hg_dly2_1")
+    grid = build_grid(place(cell, template), template, {cell.power, cell.ground})
+    return build_graph(grid, cell, template)
 
 
-def terminals(graph, net):
+@pytest.fixture(scope="module")
+def proposal(graph, template):
+    return Maze(graph, template=template).run()
+
+
+def terminals(graph, net, proposal=None):
     found = {v for members in graph.strips.get(net, []) for v in members}
-    found |= {v for places in graph.gates.get(net, {}).values() for v in places}
-    return found | {v for number in graph.pin_edges.get(net, []) for v in graph.edges[number]}
+    found |= {v for places in graph.gates.get(net, []) for v in places}
+    if proposal is not None and proposal.pins.get(net):
+        found |= set(proposal.pins[net].nodes)
+    return found
 
 
 def reached(graph, start, taken):
@@ -53,8 +59,8 @@ def test_first_proposal_is_legal(proposal):
     assert proposal.overused == set()
 
 
-def test_second_run_proposes_the_same(graph, proposal):
-    again = Maze(graph).run()
+def test_second_run_proposes_the_same(graph, proposal, template):
+    again = Maze(graph, template=template).run()
 
     assert again.nodes == proposal.nodes
     assert again.edges == proposal.edges
@@ -66,14 +72,42 @@ def test_every_net_joins_its_terminals(graph, proposal):
         taken = proposal.edges[net]
         assert all(graph.edges[number][0] in nodes and graph.edges[number][1] in nodes for number in taken), net
 
-        seen = reached(graph, min(nodes & terminals(graph, net)), taken)
+        seen = reached(graph, min(nodes & terminals(graph, net, proposal)), taken)
         assert seen >= nodes, net
         for members in graph.strips.get(net, []):
             assert set(members) <= seen, net
-        for places in graph.gates.get(net, {}).values():
-            assert set(places) & seen, net
-        if net in graph.pin_edges:
-            assert set(graph.pin_edges[net]) & taken, net
+        for places in graph.gates.get(net, []):
+            assert set(places) & proposal.contacts[net] & seen, net
+        if graph.pins.get(net):
+            assert set(proposal.pins[net].nodes) <= seen, net
+
+
+def test_one_contact_a_gate_group(graph, proposal):
+    for net, groups in graph.gates.items():
+        for places in groups:
+            assert len(set(places) & proposal.contacts[net]) == 1, net
+
+
+def test_pin_keepout_stays_clear(graph, proposal):
+    used = {v for nodes in proposal.nodes.values() for v in nodes}
+    for net, site in proposal.pins.items():
+        if site is not None:
+            assert not set(site.keepout) & used, net
+
+
+def test_every_piece_meets_its_least_area(graph, proposal, template):
+    from hullguard.layout.graph import joined, neighbours, piece_area
+
+    least = {1: template.rule["M1.d"] * 1000, 2: template.rule["M2.d"] * 1000}
+    for net in graph.nets:
+        nodes, taken = proposal.nodes[net], proposal.edges[net]
+        vias = {v for e in taken for v in graph.edges[e] if graph.edges[e][0][0] != graph.edges[e][1][0]}
+        site = proposal.pins.get(net)
+        bars = set(site.nodes) if site else set()
+        pairs = [graph.edges[e] for e in taken if graph.edges[e][0][0] == graph.edges[e][1][0]]
+        for piece in joined(nodes, pairs + neighbours(graph, nodes)):
+            area = piece_area(graph, template, net, piece, taken, vias, bars, proposal.contacts[net])
+            assert area >= least[next(iter(piece))[0]], (net, sorted(piece))
 
 
 def test_blame_adds_history(graph):
@@ -87,8 +121,8 @@ def test_blame_adds_history(graph):
     assert sum(maze.history.values()) == pytest.approx(2 * HISTORY)
 
 
-def test_blamed_wire_is_moved(graph):
-    maze = Maze(graph)
+def test_blamed_wire_is_moved(graph, template):
+    maze = Maze(graph, template=template)
     first = maze.run()
     wire = set(first.nodes["n1"]) - terminals(graph, "n1")
     kept = {net: set(nodes) for net, nodes in first.nodes.items()}
@@ -101,18 +135,18 @@ def test_blamed_wire_is_moved(graph):
     assert len(set(moved.nodes["n1"]) & wire) < len(wire)
 
 
-def test_refused_nodes_weigh_more_and_only_their_nets_move(graph):
+def test_refused_node_weighs_more_and_its_net_leaves_it(graph, template):
     from hullguard.layout.maze import REFUSED
 
-    maze = Maze(graph)
+    maze = Maze(graph, template=template)
     first = maze.run()
     assert first.legal
-    net = sorted(first.nodes)[0]
-    spot = sorted(v for v in first.nodes[net] if v not in graph.owner)[0]
-    others = {name: set(nodes) for name, nodes in first.nodes.items() if spot not in nodes}
+    net = "n1"
+    spot = sorted(v for v in first.nodes[net] if v not in terminals(graph, net))[0]
 
+    before = maze.history[spot]
     maze.refuse([spot])
-    assert maze.history[spot] == pytest.approx(REFUSED)
+    assert maze.history[spot] - before == pytest.approx(REFUSED)
     again = maze.run(1)
 
-    assert all(again.nodes[name] == nodes for name, nodes in others.items())
+    assert spot not in again.nodes[net]

@@ -267,35 +267,3 @@ def test_dice_repeat_run_places_alike(dice, dice_placed, template):
 
     assert (again.starts, again.flips) == (dice_placed.starts, dice_placed.flips)
     assert again.pairs == dice_placed.pairs
-
-
-def most_crossing(devices, starts, supplies):
-    ends = {}
-    for device in devices:
-        for net in {device.drain, device.gate, device.source} - supplies:
-            low, high = ends.get(net, (None, None))
-            start, end = starts[device.name], starts[device.name] + device.span
-            ends[net] = (start if low is None else min(low, start), end if high is None else max(high, end))
-    members = {net: sum(1 for d in devices if net in (d.drain, d.gate, d.source)) for net in ends}
-    ends = {net: value for net, value in ends.items() if members[net] > 1}
-    last = max(high for _, high in ends.values())
-    return max(sum(1 for low, high in ends.values() if low < boundary < high) for boundary in range(1, last))
-
-
-@pytest.mark.parametrize("starts", [
-    {"XP0": 0, "XN0": 0, "XP1": 2, "XN1": 2, "XP2": 4, "XN2": 4},
-    {"XP0": 4, "XN0": 4, "XP1": 0, "XN1": 0, "XP2": 2, "XN2": 2},
-])
-def test_congestion_counts_the_most_nets_across_a_slot(chain, template, starts):
-    devices = fingers(chain, template)
-    supplies = {chain.power, chain.ground}
-    model = Model(devices, template, limit_steps=12, supplies=supplies, spread=True)
-    for index, device in enumerate(devices):
-        model.model.Add(model.start[index] == starts[device.name])
-    most = model.congestion()
-    model.model.Minimize(most)
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-
-    assert solver.Solve(model.model) == cp_model.OPTIMAL
-    assert solver.Value(most) == most_crossing(devices, starts, supplies)

@@ -235,6 +235,14 @@ def test_lef_without_site(kit, tmp_path, capsys):
     assert str(path) in message and "SITE" in message
 
 
+@pytest.mark.parametrize("pitch", ["0.42", "0.42 0.48 ;"])
+def test_tech_lef_pitch_of_other_than_one_value(kit, tmp_path, capsys, pitch):
+    path = kit / read_kit.TECH_LEF
+    edit(path, "PITCH\t\t0.42 ;", f"PITCH\t\t{pitch}")
+    message = fails(kit, tmp_path, capsys)
+    assert str(path) in message and "LAYER Metal1 has no PITCH" in message
+
+
 @pytest.mark.parametrize("place", [read_kit.MAIN_RULES, read_kit.EXTRA_RULES])
 def test_rule_table_without_value_column(kit, tmp_path, capsys, place):
     path = kit / place

@@ -31,7 +31,7 @@ def delay(template):
 def delay_route(delay, template):
     cell, placement = delay
     grid = grid_of(cell, placement, template)
-    return grid, route(grid, cell, template, metal2="grid")
+    return grid, route(grid, cell, template)
 
 
 def grid_of(cell, placement, template):
@@ -43,29 +43,28 @@ def layout(*words):
                           capture_output=True, text=True, timeout=300)
 
 
-@pytest.mark.parametrize("options", [{"negotiations": 0}, {"metal2": "grid"}], ids=["metal1", "metal2"])
-def test_small_resource_limit_fails(delay, template, options):
+def test_small_resource_limit_fails(delay, template):
     cell, placement = delay
 
     with pytest.raises(RouteError, match="resource limit of 1000"):
-        route(grid_of(cell, placement, template), cell, template, limit=1000, **options)
+        route(grid_of(cell, placement, template), cell, template, limit=1000)
 
 
-def test_delay_cell_routes_with_metal2(delay_route):
+def test_delay_cell_routes(delay_route):
     grid, wiring = delay_route
 
     assert set(wiring.pins) == {"A", "X"}
-    assert {column for column, _ in wiring.contacts} == set(grid.gates)
-    assert wiring.vias
+    places = [set(group.places) for group in grid.groups]
+    assert all(len(found & set(wiring.contacts)) == 1 for found in places)
 
 
 def test_gate_with_no_free_node_fails(delay, template):
     cell, placement = delay
     grid = grid_of(cell, placement, template)
-    gate = min(grid.gates)
-    grid.candidates[gate] = []
+    group = grid.groups[0]
+    group.places = [place for place in group.places if False]
 
-    with pytest.raises(Unroutable, match=f"gate contact of {grid.gates[gate]}"):
+    with pytest.raises(Unroutable, match=f"gate contact of {group.net}"):
         route(grid, cell, template)
 
 
@@ -118,20 +117,11 @@ def test_input_net_takes_two_edges(delay_route):
     assert sum(1 for net in wiring.edges.values() if net == "A") >= 2
 
 
-def test_delay_cell_has_no_metal1_route(delay, template):
-    cell, placement = delay
-
-    with pytest.raises(Unroutable, match="no route in Metal1"):
-        route(grid_of(cell, placement, template), cell, template, negotiations=0)
-
-
-def test_crossing_nets_need_metal2(template):
+def test_cross_coupled_pair_routes(template):
     cell = read_cell(CASES / "hg_case_cross", "hg_case_cross")
     grid = grid_of(cell, place(cell, template), template)
 
-    with pytest.raises(Unroutable, match="no route in Metal1"):
-        route(grid, cell, template, negotiations=0, reach=0)
-    wiring = route(grid, cell, template, metal2="grid", negotiations=0, reach=0)
+    wiring = route(grid, cell, template)
     assert set(wiring.pins) == {"A", "Y"}
 
 
@@ -140,7 +130,7 @@ def test_repeat_run_gives_same_route(delay, delay_route, template):
     _, first = delay_route
 
     placement = place(cell, template)
-    second = route(grid_of(cell, placement, template), cell, template, metal2="grid")
+    second = route(grid_of(cell, placement, template), cell, template)
 
     for name in ("sites", "starts", "flips"):
         assert getattr(placement, name) == getattr(first_placement, name), name
@@ -155,7 +145,7 @@ def test_negotiated_route_reports_its_resources(delay_route):
     assert 0 < wiring.rlimit < RESOURCE_LIMIT
 
 
-def test_small_piece_may_turn_its_pad(delay, template):
+def test_lone_contact_must_grow(delay, template):
     from hullguard.layout.graph import build_graph
     from hullguard.layout.route import RouteModel, area_cuts
     import z3
@@ -163,21 +153,24 @@ def test_small_piece_may_turn_its_pad(delay, template):
     cell, placement = delay
     graph = build_graph(grid_of(cell, placement, template), cell, template)
     model = RouteModel(graph, cell, 10_000_000, 0)
-    net, columns = sorted(graph.gates.items())[0]
-    pad = sorted(columns.values())[0][0]
-    chosen = {model.use[net, pad].get_id(), model.vertical[pad].get_id()}
+    net, groups = sorted(graph.gates.items())[0]
+    pad = sorted(groups[0])[0]
+    chosen = {model.use[net, pad].get_id(), model.contact[pad].get_id()}
 
     def values(var):
         return var.get_id() in chosen
 
-    cuts = area_cuts(model, values, template)
+    # a contact pad alone is 0.0416 um2, under M1.d
+    cuts, small = area_cuts(model, values, template, with_pieces=True)
+    assert {pad} in small
     solver = z3.Solver()
     solver.add(*cuts)
     others = [z3.Not(var) for key, var in model.use.items() if key != (net, pad)]
     others += [z3.Not(var) for var in model.take.values()]
-
-    assert solver.check(model.use[net, pad], *others, z3.Not(model.vertical[pad])) == z3.sat
-    assert solver.check(model.use[net, pad], *others, model.vertical[pad]) == z3.unsat
+    assert solver.check(model.use[net, pad], *others) == z3.unsat
+    beside = (1, pad[1] + 1, pad[2])
+    grown = [z3.Not(var) for key, var in model.use.items() if key not in ((net, pad), (net, beside))]
+    assert solver.check(model.use[net, pad], model.use[net, beside], *grown) == z3.sat
 
 
 def test_unrouted_cell_keeps_its_placement_record(tmp_path, monkeypatch):
@@ -187,13 +180,13 @@ def test_unrouted_cell_keeps_its_placement_record(tmp_path, monkeypatch):
         raise Unroutable(f"{cell.name}: refused here")
 
     monkeypatch.setattr(command, "route", refuse)
-    with pytest.raises(RouteError, match="no route for 5 placements"):
+    with pytest.raises(RouteError, match=f"no route for {len(command.SCHEDULE)} placements"):
         command.build("hg_case_inv3", cells=CASES, out=tmp_path)
 
     record = json.loads((tmp_path / "place" / "hg_case_inv3.json").read_text())
     assert record["routed"] is False
     assert record["route_rlimit"] is None
-    assert len(record["attempts"]) == 5
+    assert len(record["attempts"]) == len(command.SCHEDULE)
     assert record["sites"] == record["attempts"][0]["sites"]
     assert not (tmp_path / "gds").exists()
 
@@ -205,3 +198,28 @@ def test_layout_command_writes_lef_under_build(tmp_path):
 
     assert run.returncode == 0, run.stderr
     assert "MACRO hg_dly2_1" in (build / "lef" / "hg_dly2_1.lef").read_text()
+
+
+def test_compact_dice_routes_again(template):
+    from hullguard.layout.maze import ITERATIONS
+    from hullguard.layout.place import check_capacity, from_record
+
+    cell = read_cell(ROOT / "cells" / "hg_dice_1", "hg_dice_1")
+    path = CASES / "hg_dice_1_compact" / "hg_dice_1.json"
+    placement = from_record(json.loads(path.read_text()), cell, template, str(path))
+    assert check_capacity(placement, template, {cell.power, cell.ground}, 5)[1] <= 5
+
+    wiring = route(grid_of(cell, placement, template), cell, template)
+    assert set(wiring.pins) == {"D", "GATE", "Q"}
+    assert wiring.iterations <= ITERATIONS
+    assert 0 < wiring.rlimit < RESOURCE_LIMIT
+
+
+@pytest.mark.xfail(strict=True, reason="four pins in a cell of four or five sites: the pin bars and the Metal2 kept "
+                                       "clear for the platform's vias leave the maze no legal proposal")
+def test_split_columns_route(template):
+    cell = read_cell(CASES / "hg_case_split", "hg_case_split")
+    placement = place(cell, template, limit=2.0)
+
+    wiring = route(grid_of(cell, placement, template), cell, template)
+    assert set(wiring.pins) == {"A", "B", "Y", "Z"}

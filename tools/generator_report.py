@@ -9,20 +9,25 @@ ROWS = [
     ("columns", "gate columns", lambda r: str(r["columns"])),
     ("sites", "sites", lambda r: str(r["sites"])),
     ("area", "area (um2)", lambda r: f"{r['area_um2']:.2f}"),
-    ("bound", "bound (sites)", lambda r: str(r["bound_sites"])),
+    ("bound", "bound over both rows (sites)", lambda r: str(r["column_bound_sites"])),
+    ("solver", "solver's bound (sites)", lambda r: str(r["bound_sites"])),
     ("gap", "gap (sites)", lambda r: str(r["gap_sites"])),
-    ("spread", "spread placement", lambda r: "yes" if r["spread"] else "no"),
+    ("crossing", "peak crossing count (nets) at x (um)",
+     lambda r: f"{r['peak_crossing']['nets']} at {r['peak_crossing']['x_um']:g}"),
+    ("capacity", "capacity asked of the placer, slots at a cut", lambda r: f"{r['capacity']}, {r['cut_slots']}"),
     ("least", "least pair spacing (um)",
      lambda r: f"{r['least_pair']['um']:.3f} ({r['least_pair']['pair']})" if r["least_pair"] else "no pairs"),
     ("place", "placement CPU, this placement (s)", lambda r: f"{r['solve_cpu_s']:.1f}"),
     ("routed", "routed", lambda r: "yes" if r["routed"] else "no"),
     ("route", "routing CPU, this placement (s)", lambda r: routed(r, "route_cpu_s", "{:.1f}")),
     ("total", "placement and routing CPU, all attempts (s)", lambda r: f"{r['place_route_cpu_s']:.1f}"),
+    ("rounds", "maze rounds", lambda r: routed(r, "maze_rounds", "{}")),
     ("rlimit", "z3 resource count", lambda r: routed(r, "route_rlimit", "{:.3g}")),
     ("attempts", "attempts", lambda r: str(r["route_attempts"])),
     ("vias", "vias", lambda r: routed(r, "vias", "{}")),
+    ("metal2", "Metal2 rows used, platform tracks obstructed (of)",
+     lambda r: f"{r['metal2_rows']}, {r['metal2_tracks_blocked']} ({r['metal2_tracks']})" if r["routed"] else "no route"),
 ]
-
 
 def routed(record, key, form):
     return form.format(record[key]) if record["routed"] else "no route"
@@ -41,12 +46,21 @@ def read_record(path):
     except json.JSONDecodeError as error:
         raise ReportError(f"{path}: {error}") from None
     for key in ("cell", "transistors", "fingers", "columns", "sites", "area_um2", "bound_sites", "gap_sites",
-                "spread", "least_pair", "solve_cpu_s", "routed", "route_cpu_s", "place_route_cpu_s",
-                "route_rlimit", "route_attempts", "vias", "attempts", "rejected"):
+                "column_bound_sites", "peak_crossing", "capacity", "cut_slots", "least_pair", "solve_cpu_s", "routed",
+                "route_cpu_s", "place_route_cpu_s", "route_rlimit", "maze_rounds", "route_attempts", "vias",
+                "attempts", "rejected"):
         if key not in record:
             raise ReportError(f"{path}: no entry {key}")
-    if record["routed"] and None in (record["route_cpu_s"], record["route_rlimit"], record["vias"]):
-        raise ReportError(f"{path}: a routed cell without its route figures")
+    if record["routed"]:
+        for key in ("route_cpu_s", "route_rlimit", "maze_rounds", "vias", "metal2_rows", "metal2_tracks",
+                    "metal2_tracks_blocked"):
+            if record.get(key) is None:
+                raise ReportError(f"{path}: a routed cell without its route figure {key}")
+    crossing = record["peak_crossing"]
+    if not isinstance(crossing, dict) or not {"nets", "x_um"} <= set(crossing):
+        raise ReportError(f"{path}: peak_crossing is not a count at a place")
+    if crossing["nets"] > record["cut_slots"]:
+        raise ReportError(f"{path}: {crossing['nets']} nets cross one cut, over its {record['cut_slots']} slots")
     if record["gap_sites"] != record["sites"] - record["bound_sites"]:
         raise ReportError(f"{path}: gap {record['gap_sites']} is not sites less bound")
     return record
@@ -61,11 +75,13 @@ def table(records):
 
 
 def attempts(records):
-    lines = ["| cell | attempt | sites | spread | placement CPU (s) |", "|---|---|---|---|---|"]
+    lines = ["| cell | attempt | sites | capacity | peak crossing | placement CPU (s) | routing CPU (s) |",
+             "|---|---|---|---|---|---|---|"]
     for record in records:
         for number, attempt in enumerate(record["attempts"], 1):
-            lines.append(f"| {record['cell']} | {number} | {attempt['sites']} | "
-                         f"{'yes' if attempt['spread'] else 'no'} | {attempt['place_cpu_s']:.1f} |")
+            route = f"{attempt['route_cpu_s']:.1f}" + ("" if attempt["routed"] else ", refused")
+            lines.append(f"| {record['cell']} | {number} | {attempt['sites']} | {attempt['capacity']} | "
+                         f"{attempt['peak_crossing']} | {attempt['place_cpu_s']:.1f} | {route} |")
     return lines
 
 

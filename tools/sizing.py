@@ -19,7 +19,7 @@ from latch_bench import Point, Target
 from hullguard.char.bench import gather
 from hullguard.char.spice import Counter, load_corners
 from hullguard.layout.netlist import NetlistError, read_cell
-from hullguard.layout.place import PlaceError, fingers, row_bound
+from hullguard.layout.place import D_MIN, Geometry, PlaceError, column_bound, fingers, pair_terms
 from hullguard.layout.template import Template
 from hullguard.strike import Bench as StrikeBench
 from hullguard.strike import StrikeError, critical, read_latch
@@ -166,12 +166,15 @@ def worst_skewed(writes):
 
 
 def bound_sites(cell_dir, cell):
+    """The placer's own bound over both rows, with same-net and split columns and the pairs."""
     template = Template()
     try:
-        devices = fingers(read_cell(cell_dir, cell), template)
+        layout = read_cell(cell_dir, cell)
+        devices = fingers(layout, template)
+        terms = pair_terms(devices, layout.pairs, D_MIN, Geometry(template))
+        return template.sites_for(2 * column_bound(devices, template, terms))
     except (NetlistError, PlaceError) as error:
         raise SizingError(str(error))
-    return template.sites_for(2 * row_bound(devices))
 
 
 class Sweep:

@@ -9,7 +9,7 @@ module hg_dly2_1 (X, A);
   buf (X, A);
 
   specify
-    (A => X) = (0.418181, 0.433058);
+    (A => X) = (0.423109, 0.439158);
   endspecify
 endmodule
 `endcelldefine

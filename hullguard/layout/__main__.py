@@ -5,16 +5,19 @@ import time
 from pathlib import Path
 
 from .draw import draw
+from .graph import pin_offsets
 from .grid import GridError, build_grid
 from .lef import LefError, write_lef
 from .netlist import NetlistError, read_cell
-from .place import PlaceError, no_good, place, to_json
+from .place import PlaceError, check_capacity, no_good, peak, place, slots, to_json
 from .route import RouteError, Unroutable, route
 from .template import Template, TemplateError
 
-# placements tried in turn, as (sites added, spread, maze proposals): two compact
-# ones with a short maze budget, then spread ones, where every device has its own diffusion
-SCHEDULE = ((0, False, 3), (2, False, 3), (0, True, 20), (2, True, 20), (4, True, 20))
+# placements tried in turn, as (nets allowed across any cut, maze rounds): the
+# maze converged on hg_dice_1 with 5 nets across its fullest cut and not with 6 or 7
+# within 1500 rounds, so the router asks for half the slots that a cut has
+SCHEDULE = ((5, 300), (5, 300), (4, 300))
+PLACE_TIMES = (4.0, 1.0, 1.0)
 DIRECTIONS = {"input": ("INPUT", "SIGNAL"), "output": ("OUTPUT", "SIGNAL"),
               "power": ("INOUT", "POWER"), "ground": ("INOUT", "GROUND")}
 
@@ -28,28 +31,24 @@ def build(name, cells="cells", out="build", lef=None, template_path=None):
     attempts = []
     first = None
     try:
-        for attempt, (wider, spread, negotiations) in enumerate(SCHEDULE, 1):
-            placement = place(cell, template, cuts=cuts, wider=wider, spread=spread)
+        for attempt, (capacity, iterations) in enumerate(SCHEDULE, 1):
+            placement = place(cell, template, cuts=cuts, capacity=min(capacity, slots(template)), times=PLACE_TIMES)
             placement.attempt = attempt
-            placement.spread = spread
             first = first or placement
+            check_capacity(placement, template, {cell.power, cell.ground})
             grid = build_grid(placement, template, {cell.power, cell.ground})
-            attempts.append({"sites": placement.sites, "spread": spread, "place_cpu_s": round(placement.seconds, 2)})
-            print(f"{name}: attempt {attempt}, {placement.sites} sites, placed in {placement.seconds:.1f} s",
-                  file=sys.stderr, flush=True)
-            # z3 checks maze proposals rather than searching alone, which on a latch
-            # runs past the resource limit before it decides
+            attempts.append({"sites": placement.sites, "capacity": placement.capacity,
+                             "peak_crossing": peak(placement.crossing)[1], "place_cpu_s": round(placement.seconds, 2),
+                             "routed": False, "route_cpu_s": 0.0})
+            print(f"{name}: attempt {attempt}, {placement.sites} sites, at most {placement.capacity} nets across a cut, "
+                  f"placed in {placement.seconds:.1f} s", file=sys.stderr, flush=True)
+            routing = time.process_time()
             try:
-                wiring = route(grid, cell, template, negotiations=negotiations)
+                wiring = route(grid, cell, template, iterations=iterations)
+                attempts[-1].update(routed=True, route_cpu_s=round(time.process_time() - routing, 2))
                 break
             except Unroutable as reason:
-                tried.append(str(reason))
-                print(reason, file=sys.stderr, flush=True)
-            # Metal2 only where Metal1 cannot cross
-            try:
-                wiring = route(grid, cell, template, metal2="grid", negotiations=negotiations)
-                break
-            except Unroutable as reason:
+                attempts[-1].update(routed=False, route_cpu_s=round(time.process_time() - routing, 2))
                 tried.append(str(reason))
                 print(reason, file=sys.stderr, flush=True)
                 cuts.extend(no_good(placement))
@@ -73,7 +72,8 @@ def build(name, cells="cells", out="build", lef=None, template_path=None):
               template.layers, site=template.site_name, height=template.height / 1000)
 
     record = record_of(cell, placement, template, wiring, attempts, tried, searched)
-    record["tracks_nm"] = grid.tracks
+    record["rows_nm"] = grid.ys
+    record.update(metal2_use(grid, wiring, template))
     write_record(out, record)
     return record
 
@@ -83,10 +83,10 @@ def record_of(cell, placement, template, wiring, attempts, tried, searched):
     record["transistors"] = len(cell.transistors)
     record["fingers"] = len(placement.devices)
     record["columns"] = len(placement.slots)
-    record["spread"] = placement.spread
     record["routed"] = wiring is not None
     record["route_cpu_s"] = round(wiring.seconds, 2) if wiring else None
     record["route_rounds"] = wiring.rounds if wiring else None
+    record["maze_rounds"] = wiring.iterations if wiring else None
     record["negotiations"] = wiring.negotiations if wiring else None
     record["route_rlimit"] = wiring.rlimit if wiring else None
     record["vias"] = len(wiring.vias) if wiring else None
@@ -95,6 +95,23 @@ def record_of(cell, placement, template, wiring, attempts, tried, searched):
     record["rejected"] = tried
     record["attempts"] = attempts
     return record
+
+
+def metal2_use(grid, wiring, template):
+    """Metal2 rows that the cell's own wiring takes, and the platform's vertical Metal2
+    tracks over the cell that it obstructs, the most at any site offset."""
+    half = template.rule["M2.a"] // 2
+    pad = template.via_pad_metal2[0] // 2
+    spans = [(grid.xs[c] - half, grid.xs[c] + half) for c, _ in wiring.metal2_nodes]
+    spans += [(grid.xs[c] - pad, grid.xs[c] + pad) for c, _ in wiring.vias]
+    reach = half + template.rule["M2.b"]
+    tracks = blocked = 0
+    for offset in pin_offsets(template):
+        xs = range(offset, grid.width, template.pitch)
+        tracks = max(tracks, len(xs))
+        blocked = max(blocked, sum(1 for x in xs if any(x - reach < high and x + reach > low for low, high in spans)))
+    return {"metal2_rows": len({t for _, t in wiring.metal2_nodes}), "metal2_tracks": tracks,
+            "metal2_tracks_blocked": blocked}
 
 
 def write_record(out, record):

@@ -13,19 +13,23 @@ def draw(cell, placement, grid, route, template, out_path):
     top = layout.create_cell(cell.name)
     layer = {name: layout.layer(number, datatype) for name, (number, datatype) in template.layers.items()}
     shapes = {name: top.shapes(index) for name, index in layer.items()}
+    rule = template.rule
     width = grid.width
     height = template.height
     half_wire = template.wire // 2
-    endcap = template.endcap
-    half_contact = template.rule["Cnt.a"] // 2
+    half_contact = rule["Cnt.a"] // 2
     half_pad = template.poly_pad // 2
-    xs = [x for x, _ in grid.columns]
-    ys = grid.tracks
+    xs = grid.xs
+    ys = grid.ys
     supplies = {cell.power: "vdd", cell.ground: "vss"}
     metal1 = {}
+    metal2 = {}
 
     def wire(net, box):
         metal1.setdefault(net, db.Region()).insert(box)
+
+    def upper(net, box):
+        metal2.setdefault(net, db.Region()).insert(box)
 
     # outline, wells and implants
     shapes["prboundary"].insert(_box(0, 0, width, height))
@@ -47,109 +51,86 @@ def draw(cell, placement, grid, route, template, out_path):
         for y in template.tie_contact_y.values():
             shapes["cont"].insert(_box(x, y, x + size, y + size))
 
-    # devices
+    # devices and diffusion strips
     for box in grid.activ:
         shapes["activ"].insert(_box(*box))
-    for box in grid.polys.values():
-        shapes["gatpoly"].insert(_box(*box))
-
-    # diffusion strips
-    wide = set(route.wide)
-    reach_wide = half_contact + endcap
     for strip in grid.strips:
         x = xs[strip.column]
-        for y in strip.tracks:
+        for y in strip.contacts:
             shapes["cont"].insert(_box(x - half_contact, y - half_contact, x + half_contact, y + half_contact))
-        first, last = ys.index(min(strip.tracks)), ys.index(max(strip.tracks))
-        low = ys[first] - half_wire - (0 if (strip.column, first) in wide else endcap)
-        high = ys[last] + half_wire + (0 if (strip.column, last) in wide else endcap)
-        if strip.kind == "n":
-            low = strip.outer
-        else:
-            high = strip.outer
-        wire(strip.net, _box(x - half_wire, low, x + half_wire, high))
-        for t in (first, last):
-            if (strip.column, t) in wide:
-                wire(strip.net, _box(x - reach_wide, ys[t] - half_wire, x + reach_wide, ys[t] + half_wire))
+        wire(strip.net, _box(x - half_wire, strip.low, x + half_wire, strip.high))
 
-    # wires
+    # gate lines, straps and gate contacts, each line running on to its contacts
+    chosen = {}
+    for column, t in route.contacts:
+        chosen.setdefault(column, []).append(t)
+    for group in grid.groups:
+        for line in group.lines:
+            low, high = line.box[1], line.box[3]
+            if line.reach is not None:
+                low, high = min(low, line.reach - half_pad), max(high, line.reach + half_pad)
+            for t in chosen.get(line.column, []):
+                if (line.column, t) in group.places:
+                    low, high = min(low, ys[t] - half_pad), max(high, ys[t] + half_pad)
+            shapes["gatpoly"].insert(_box(line.box[0], low, line.box[2], high))
+        for strap in group.straps:
+            shapes["gatpoly"].insert(_box(*strap))
+        for column, t in group.places:
+            if t not in chosen.get(column, []):
+                continue
+            x, y = xs[column], ys[t]
+            line = next((line for line in group.lines if line.column == column), None)
+            poly_half = max(line.length // 2 if line else 0, half_pad)
+            shapes["gatpoly"].insert(_box(x - poly_half, y - half_pad, x + poly_half, y + half_pad))
+            shapes["cont"].insert(_box(x - half_contact, y - half_contact, x + half_contact, y + half_contact))
+            pad_x, pad_y = (size // 2 for size in template.contact_pad)
+            wire(group.net, _box(x - pad_x, y - pad_y, x + pad_x, y + pad_y))
+
+    # wires of both layers; neighbouring nodes of one row and net are joined, as the
+    # gap between them is under the space rule
     for (column, t), net in route.nodes.items():
         if net in supplies:
             continue
-        x, y = xs[column], ys[t]
-        wire(net, _box(x - half_wire, y - half_wire, x + half_wire, y + half_wire))
+        wire(net, _box(xs[column] - half_wire, ys[t] - half_wire, xs[column] + half_wire, ys[t] + half_wire))
+        if route.nodes.get((column + 1, t)) == net:
+            wire(net, _box(xs[column] - half_wire, ys[t] - half_wire, xs[column + 1] + half_wire, ys[t] + half_wire))
     for ((c0, t0), (c1, t1)), net in route.edges.items():
         wire(net, _box(xs[c0] - half_wire, ys[t0] - half_wire, xs[c1] + half_wire, ys[t1] + half_wire))
-
-    # neighbouring nodes of one net are joined even where the route has no edge,
-    # because a pad or endcap between them would leave a notch under M1.b
-    for (column, t), net in route.nodes.items():
-        if net in supplies:
-            continue
-        for other in ((column + 1, t), (column, t + 1)):
-            if route.nodes.get(other) != net:
-                continue
-            (c1, t1) = other
-            wire(net, _box(xs[column] - half_wire, ys[t] - half_wire, xs[c1] + half_wire, ys[t1] + half_wire))
-
-    # metal2 and vias
-    rule = template.rule
     half_metal2 = rule["M2.a"] // 2
-    metal2 = {}
-
-    def upper(net, box):
-        metal2.setdefault(net, db.Region()).insert(box)
-
     for (column, t), net in route.metal2_nodes.items():
         x, y = xs[column], ys[t]
         upper(net, _box(x - half_metal2, y - half_metal2, x + half_metal2, y + half_metal2))
-        for other in ((column + 1, t), (column, t + 1)):
-            if route.metal2_nodes.get(other) == net:
-                c1, t1 = other
-                upper(net, _box(x - half_metal2, y - half_metal2, xs[c1] + half_metal2, ys[t1] + half_metal2))
+        if route.metal2_nodes.get((column + 1, t)) == net:
+            upper(net, _box(x - half_metal2, y - half_metal2, xs[column + 1] + half_metal2, y + half_metal2))
+    for ((c0, t0), (c1, t1)), net in route.metal2.items():
+        upper(net, _box(xs[c0] - half_metal2, ys[t0] - half_metal2, xs[c1] + half_metal2, ys[t1] + half_metal2))
+
+    # vias with their pads, endcaps along x
     half_via = rule["V1.a"] // 2
+    pad1 = [size // 2 for size in template.via_pad_metal1]
+    pad2 = [size // 2 for size in template.via_pad_metal2]
     for column, t in route.vias:
         x, y = xs[column], ys[t]
         net = route.nodes[(column, t)]
         shapes["via1"].insert(_box(x - half_via, y - half_via, x + half_via, y + half_via))
-        reach = half_via + rule["M2.c1"]
-        upper(net, _box(x - half_metal2, y - reach, x + half_metal2, y + reach))
-        reach = half_via + rule["V1.c1"]
-        wire(net, _box(x - reach, y - half_via - rule["V1.c"], x + reach, y + half_via + rule["V1.c"]))
+        wire(net, _box(x - pad1[0], y - pad1[1], x + pad1[0], y + pad1[1]))
+        upper(net, _box(x - pad2[0], y - pad2[1], x + pad2[0], y + pad2[1]))
+
+    # pins: a bar tall enough for the platform's Via1 pad
+    pin_half = template.via_pad_metal1[1] // 2
+    text_size = 200
+    for net, ((c0, t0), (c1, t1)) in sorted(route.pins.items()):
+        box = _box(xs[c0] - half_wire, ys[t0] - pin_half, xs[c1] + half_wire, ys[t1] + pin_half)
+        wire(net, box)
+        shapes["metal1_pin"].insert(box)
+        _label(shapes["metal1_text"], net, box.center(), text_size)
+
+    for net, region in sorted(metal1.items()):
+        shapes["metal1"].insert(close_notches(region, rule["M1.b"]))
     for net, region in sorted(metal2.items()):
         shapes["metal2"].insert(close_notches(region, rule["M2.b"]))
 
-    # gate contacts
-    for column, t in route.contacts:
-        x, y = xs[column], ys[t]
-        net = grid.gates[column]
-        shapes["cont"].insert(_box(x - half_contact, y - half_contact, x + half_contact, y + half_contact))
-        if (column, t) in wide:
-            wire(net, _box(x - reach_wide, y - half_wire, x + reach_wide, y + half_wire))
-        else:
-            wire(net, _box(x - half_wire, y - half_wire - endcap, x + half_wire, y + half_wire + endcap))
-        line = grid.polys[column]
-        poly_half = max((line[2] - line[0]) // 2, half_pad)
-        shapes["gatpoly"].insert(_box(x - poly_half, y - half_pad, x + poly_half, y + half_pad))
-        shapes["gatpoly"].insert(_box(line[0], min(y, line[1]), line[2], max(y, line[3])))
-
-    # pads of one gate on neighbouring tracks are merged, as their gap is under Gat.b
-    for (c0, t0), (c1, t1) in zip(route.contacts, route.contacts[1:]):
-        if c0 == c1 and ys[t1] - ys[t0] - 2 * half_pad < template.rule["Gat.b"]:
-            line = grid.polys[c0]
-            poly_half = max((line[2] - line[0]) // 2, half_pad)
-            shapes["gatpoly"].insert(_box(xs[c0] - poly_half, ys[t0], xs[c0] + poly_half, ys[t1]))
-
-    # each net's Metal1, with gaps and notches under M1.b inside the net filled
-    for net, region in sorted(metal1.items()):
-        shapes["metal1"].insert(close_notches(region, template.rule["M1.b"]))
-
-    # pins and node labels
-    text_size = 200
-    for net, ((c0, t0), (c1, t1)) in sorted(route.pins.items()):
-        box = _box(xs[c0] - half_wire, ys[t0] - half_wire, xs[c1] + half_wire, ys[t1] + half_wire)
-        shapes["metal1_pin"].insert(box)
-        _label(shapes["metal1_text"], net, box.center(), text_size)
+    # supply pins and node labels
     for net, side in supplies.items():
         y = template.vdd_y if side == "vdd" else template.vss_y
         shapes["metal1_pin"].insert(_box(0, y - half_rail, width, y + half_rail))

@@ -1,6 +1,8 @@
 from dataclasses import dataclass, field
 
-REACH = 4
+import klayout.db as db
+
+REACH = 6
 
 
 class RouteError(Exception):
@@ -12,8 +14,18 @@ class Unroutable(Exception):
 
 
 @dataclass
+class PinSite:
+    """Metal1 of a pin: three nodes of one row, wide enough for the platform's Via1
+    at every site offset, and the Metal2 nodes that its Metal2 pad keeps clear."""
+    net: str
+    nodes: tuple
+    edges: tuple
+    keepout: tuple
+
+
+@dataclass
 class RoutingGraph:
-    """Nodes (layer, column, track), edges between them and the rules that the model enforces."""
+    """Nodes (layer, column, row), edges between them and the rules that the model enforces."""
     xs: list
     ys: list
     kinds: list
@@ -26,72 +38,76 @@ class RoutingGraph:
     allowed: dict
     strips: dict
     gates: dict
-    pin_edges: dict
+    pins: dict
     pads: dict
     conflicts: list
     supplies: set
-    corners: list = field(default_factory=list)
-    outer: dict = field(default_factory=dict)
     via_pairs: list = field(default_factory=list)
+    barred: dict = field(default_factory=dict)
+    pin_nodes: set = field(default_factory=set)
+    strip_boxes: dict = field(default_factory=dict)
+    contact_pairs: list = field(default_factory=list)
+
+    def features(self, v):
+        if v[0] == 2:
+            return ["base2", "via2"] if (1, v[1], v[2]) in self.incident else ["base2"]
+        found = ["base", "via"]
+        if v in self.pads:
+            found.append("pad")
+        if v in self.pin_nodes:
+            found.append("pin")
+        return found
+
+    def via_edge(self, v):
+        for number, other in self.incident[v]:
+            if other[0] != v[0]:
+                return number
+        return None
 
 
-# feature boxes around a node centre, nm
 def feature_boxes(template):
-    rule = template.rule
+    """Feature boxes around a node centre, nm: Metal1 wire, contact pad, via pad and
+    pin bar, and Metal2 wire and via pad, every pad with its endcaps along x."""
     half = template.wire // 2
-    cap = half + template.endcap
     via_x, via_y = (size // 2 for size in template.via_pad_metal1)
-    metal2 = rule["M2.a"] // 2
-    metal2_via = template.via_pad_metal2[1] // 2
+    pad_x, pad_y = (size // 2 for size in template.contact_pad)
+    metal2 = template.rule["M2.a"] // 2
+    via2_x, via2_y = (size // 2 for size in template.via_pad_metal2)
     return {
         "base": (-half, -half, half, half),
-        "padv": (-half, -cap, half, cap),
-        "padh": (-cap, -half, cap, half),
+        "pad": (-pad_x, -pad_y, pad_x, pad_y),
         "via": (-via_x, -via_y, via_x, via_y),
+        "pin": (-half, -via_y, half, via_y),
         "base2": (-metal2, -metal2, metal2, metal2),
-        "via2": (-metal2, -metal2_via, metal2, metal2_via),
+        "via2": (-via2_x, -via2_y, via2_x, via2_y),
     }
 
 
-def pin_tracks(width, template):
-    """Metal2 track positions strictly inside the cell."""
-    found = []
-    x = template.metal2_offset
-    while x < width:
-        if x > 0:
-            found.append(x)
-        x += template.metal2_pitch
-    return found
-
-
-def build_graph(grid, cell, template, metal2=False, reach=REACH):
+def build_graph(grid, cell, template, reach=REACH):
     supplies = {cell.power, cell.ground}
     xs = grid.xs
     kinds = [kind for _, kind in grid.columns]
-    ys = grid.tracks
-    track_index = {y: i for i, y in enumerate(ys)}
+    ys = grid.ys
     columns = range(len(xs))
-    tracks = range(len(ys))
-    upper = []
-    if metal2 == "grid":
-        upper = list(columns)
-    elif metal2:
-        upper = [c for c in columns if kinds[c] == "contact"]
+    rows1 = list(grid.metal1)
+    rows2 = range(len(ys))
 
-    nodes = [(1, c, t) for c in columns for t in tracks] + [(2, c, t) for c in upper for t in tracks]
+    nodes = [(1, c, t) for c in columns for t in rows1] + [(2, c, t) for c in columns for t in rows2]
     edges = []
-    for t in tracks:
+    for t in rows1:
         for c in columns[:-1]:
             edges.append(((1, c, t), (1, c + 1, t)))
-            if metal2 == "grid":
-                edges.append(((2, c, t), (2, c + 1, t)))
     for c in columns:
-        for t in tracks[:-1]:
-            edges.append(((1, c, t), (1, c, t + 1)))
-    for c in upper:
-        for t in tracks[:-1]:
-            edges.append(((2, c, t), (2, c, t + 1)))
-        for t in tracks:
+        for lower, upper in zip(rows1, rows1[1:]):
+            edges.append(((1, c, lower), (1, c, upper)))
+    for t in rows2:
+        for c in columns[:-1]:
+            edges.append(((2, c, t), (2, c + 1, t)))
+    for c in columns:
+        if kinds[c] == "contact":
+            for t in rows2[:-1]:
+                edges.append(((2, c, t), (2, c, t + 1)))
+        for t in rows1:
             edges.append(((1, c, t), (2, c, t)))
     edge_index = {edge: number for number, edge in enumerate(edges)}
     incident = {v: [] for v in nodes}
@@ -99,113 +115,172 @@ def build_graph(grid, cell, template, metal2=False, reach=REACH):
         incident[a].append((number, b))
         incident[b].append((number, a))
 
-    # strips: fixed terminals, and supply strips run to their rail
+    # strips: fixed terminals that own the nodes they cover
     owner = {}
     fixed = {}
     strips = {}
-    pads = {}
-    outer = {}
     for strip in grid.strips:
-        ts = [track_index[y] for y in strip.tracks]
-        members = [(1, strip.column, t) for t in ts]
+        members = [(1, strip.column, t) for t in strip.rows]
         for v in members:
+            if owner.get(v, strip.net) != strip.net:
+                raise RouteError(f"{cell.name}: two strips share the node {v}")
             owner[v] = strip.net
         for a, b in zip(members, members[1:]):
             fixed[edge_index[a, b]] = strip.net
-        strips.setdefault(strip.net, []).append(members)
-        # the strip runs on towards its rail, so only its inner end needs a pad
-        inner = members[-1] if strip.kind == "n" else members[0]
-        pads[inner] = strip.net
-        outer[members[0] if strip.kind == "n" else members[-1]] = strip.outer
-        if strip.to_rail:
-            span = range(0, ts[0]) if strip.kind == "n" else range(ts[-1] + 1, len(ys))
-            for t in span:
-                owner[(1, strip.column, t)] = strip.net
+        if members:
+            strips.setdefault(strip.net, []).append(members)
+        elif strip.net not in supplies:
+            raise Unroutable(f"{cell.name}: the strip of {strip.net} at column {strip.column} covers no routing node")
 
+    # gate groups: one contact among the places of each
     gates = {}
-    for column, net in grid.gates.items():
-        if net in supplies:
-            raise RouteError(f"{cell.name}: gate at column {column} is tied to {net}, which the router does not do")
-        places = [(1, column, t) for t in grid.candidates[column]]
-        places = [v for v in places if owner.get(v) in (None, net)]
+    pads = {}
+    for group in grid.groups:
+        if group.net in supplies:
+            raise RouteError(f"{cell.name}: a gate is tied to {group.net}, which the router does not do")
+        places = [(1, c, t) for c, t in group.places if owner.get((1, c, t)) in (None, group.net)]
         if not places:
-            raise Unroutable(f"{cell.name}: no free node for the gate contact of {net} at column {column}")
-        gates.setdefault(net, {})[column] = places
+            raise Unroutable(f"{cell.name}: no free node for the gate contact of {group.net}")
+        gates.setdefault(group.net, []).append(places)
         for v in places:
-            pads[v] = net
+            pads[v] = group.net
 
-    nets = sorted(({s.net for s in grid.strips} | set(grid.gates.values()) |
+    nets = sorted(({s.net for s in grid.strips} | {g.net for g in grid.groups} |
                    {p for p, role in cell.pins.items() if role in ("input", "output")}) - supplies)
 
-    # pins: Metal1 edges that cover a Metal2 track
-    half = template.wire // 2
-    tracks_x = pin_tracks(grid.width, template)
-    pin_columns = set()
-    pin_edge_list = []
-    for number, (a, b) in enumerate(edges):
-        if a[0] == b[0] == 1 and any(xs[a[1]] - half <= x <= xs[b[1]] + half for x in tracks_x):
-            pin_edge_list.append(number)
-            pin_columns.update((a[1], b[1]))
+    # nodes that a strip of another net comes too near
+    boxes = feature_boxes(template)
+    space = template.rule["M1.b"]
+    barred = {}
+    for strip in grid.strips:
+        half = template.wire // 2
+        box = (xs[strip.column] - half, strip.low, xs[strip.column] + half, strip.high)
+        for c in columns:
+            if abs(xs[c] - xs[strip.column]) > 2 * template.lattice:
+                continue
+            for t in rows1:
+                v = (1, c, t)
+                if owner.get(v) == strip.net:
+                    continue
+                near = [kind for kind in ("base", "via", "pad", "pin")
+                        if _gap(box, _at(boxes[kind], xs[c], ys[t])) < space]
+                if near:
+                    barred.setdefault(v, set()).add(strip.net)
 
     # each net keeps to the columns of its terminals and a few more
     allowed = {}
+    spans = {}
     for net in nets:
-        spots = [v[1] for members in strips.get(net, []) for v in members] + list(gates.get(net, {}))
-        if not spots:
+        spots = [v[1] for members in strips.get(net, []) for v in members]
+        spots += [v[1] for places in gates.get(net, []) for v in places]
+        if spots:
+            spans[net] = (min(spots) - reach, max(spots) + reach)
+        elif cell.pins.get(net) not in ("input", "output"):
             raise Unroutable(f"{cell.name}: net {net} has no terminal")
-        low, high = min(spots) - reach, max(spots) + reach
-        if cell.pins.get(net) in ("input", "output") and not any(low <= c < high for c in pin_columns):
-            nearest = min(pin_columns, key=lambda c: min(abs(c - low), abs(c - high)))
-            low, high = min(low, nearest - 1), max(high, nearest + 1)
-        allowed[net] = {v for v in nodes if low <= v[1] <= high and owner.get(v) in (None, net)}
-    pin_edges = {}
+        else:
+            spans[net] = (0, len(xs) - 1)
+        low, high = spans[net]
+        allowed[net] = {v for v in nodes if low <= v[1] <= high and owner.get(v) in (None, net)
+                        and barred.get(v, set()) <= {net}}
+
+    # pins: three Metal1 nodes of one row, with the Metal2 pad of the platform's
+    # via kept clear at every offset of the cell against the platform's tracks
+    pins = {}
     for net in nets:
-        if cell.pins.get(net) in ("input", "output"):
-            found = [e for e in pin_edge_list if edges[e][0] in allowed[net] and edges[e][1] in allowed[net]]
-            if not found:
-                raise Unroutable(f"{cell.name}: pin {net} can reach no Metal2 track")
-            pin_edges[net] = found
+        if cell.pins.get(net) not in ("input", "output"):
+            continue
+        found = []
+        for t in rows1:
+            for c in columns[:-2]:
+                members = tuple((1, c + k, t) for k in range(3))
+                if not all(v in allowed[net] for v in members) or not _lands(xs, c, template):
+                    continue
+                for way in (1, -1):
+                    keepout = tuple(_keepout(xs, ys, c, t, template, way))
+                    found.append(PinSite(net, members, (edge_index[members[0], members[1]],
+                                                        edge_index[members[1], members[2]]), keepout))
+        if not found:
+            raise Unroutable(f"{cell.name}: pin {net} has no room for its Metal1")
+        pins[net] = found
 
     graph = RoutingGraph(xs, ys, kinds, nodes, edges, incident, owner, fixed, nets, allowed, strips,
-                         gates, pin_edges, pads, [], supplies, outer=outer)
-    graph.conflicts, graph.corners = conflicts(graph, template, metal2)
+                         gates, pins, pads, [], supplies, barred=barred)
+    graph.pin_nodes = {v for sites in pins.values() for site in sites for v in site.nodes}
+    # gate contacts closer than Cnt.b, whatever their groups
+    places = sorted(pads)
+    for i, v in enumerate(places):
+        for w in places[i + 1:]:
+            if _apart(xs, ys, (v[1], v[2]), (w[1], w[2]), template.rule["Cnt.a"]) < template.rule["Cnt.b"]:
+                graph.contact_pairs.append((v, w))
+    half = template.wire // 2
+    for strip in grid.strips:
+        for t in strip.rows:
+            graph.strip_boxes[(1, strip.column, t)] = (xs[strip.column] - half, strip.low, xs[strip.column] + half, strip.high)
+    graph.conflicts = conflicts(graph, template)
 
     # vias closer than V1.b, whatever their nets
-    spots = sorted({(v[1], v[2]) for v in nodes if v[0] == 2})
-    for column, track in spots:
-        for other in ((column + 1, track - 1), (column + 1, track), (column + 1, track + 1), (column, track + 1)):
-            if other in spots and _apart(xs, ys, (column, track), other, template.via) < template.rule["V1.b"]:
-                graph.via_pairs.append(((1, column, track), (1,) + other))
+    spots = sorted({(v[1], v[2]) for v in nodes if v[0] == 1})
+    spot_set = set(spots)
+    for column, row in spots:
+        for other in ((column + 1, row - 1), (column + 1, row), (column + 1, row + 1), (column, row + 1)):
+            if other in spot_set and _apart(xs, ys, (column, row), other, template.via) < template.rule["V1.b"]:
+                graph.via_pairs.append(((1, column, row), (1,) + other))
     return graph
 
 
-def features(graph, v, metal2):
-    if v[0] == 2:
-        return ["base2", "via2"]
-    found = ["base"]
-    if v in graph.pads:
-        found += ["padv", "padh"]
-    if metal2 == "grid" or (metal2 and graph.kinds[v[1]] == "contact"):
-        found.append("via")
+def _lands(xs, column, template):
+    """The pad of the platform's Via1 fits in a pin bar from this column on a vertical
+    Metal2 track of the platform, whichever site of a row the cell stands on."""
+    half = template.wire // 2
+    pad = template.via_pad_metal1[0] // 2
+    first = xs[column] - half + pad
+    last = xs[column + 2] + half - pad
+    return all(any(first <= x <= last for x in range(offset, last + template.pitch, template.pitch))
+               for offset in pin_offsets(template))
+
+
+# the detailed router's pin access leaves a via with a Metal2 stub along the track of
+# three wire widths plus the wire extension, and the stub must keep M2.b from the cell
+STUB = 3 * 200 + 100
+
+
+def _keepout(xs, ys, column, row, template, way):
+    """Metal2 nodes that would come within M2.b of the platform's Via1 anywhere along a
+    pin bar from this column, or of its stub up (way 1) or down (way -1) the track."""
+    half = template.wire // 2
+    pad = template.via_pad_metal1[0] // 2
+    first = xs[column] - half + pad
+    last = xs[column + 2] + half - pad
+    long, short = template.via_pad_metal2
+    wire = template.rule["M2.a"] // 2
+    y = ys[row]
+    swept = [(first - long // 2, y - short // 2, last + long // 2, y + short // 2),
+             (first - wire, min(y, y + way * STUB), last + wire, max(y, y + way * STUB))]
+    boxes = feature_boxes(template)
+    found = []
+    for t, y_node in enumerate(ys):
+        for k, x in enumerate(xs):
+            near = [_at(boxes[kind], x, y_node) for kind in ("base2", "via2")]
+            if any(_gap(box, other) < template.rule["M2.b"] for box in near for other in swept):
+                found.append((2, k, t))
     return found
 
 
-def conflicts(graph, template, metal2):
-    """Feature pairs on two nodes that would break the metal space.
+def pin_offsets(template):
+    """Offsets of the platform's vertical Metal2 tracks against a cell placed on any site."""
+    return sorted({(-k * template.site) % template.pitch for k in range(template.pitch)})
 
-    The first list holds pairs that break it between different nets. The second
-    holds diagonal pairs of one net whose gap the drawing cannot fill with metal
-    of full width, unless one of the two nodes between them joins the net, as
-    (feature, node, feature, node, between, between)."""
+
+def conflicts(graph, template):
+    """Feature pairs on two nodes of one layer that would break the metal space
+    between different nets, each listed once with the lower node first."""
     boxes = feature_boxes(template)
     space = {1: template.rule["M1.b"], 2: template.rule["M2.b"]}
-    width = {1: template.wire, 2: template.rule["M2.a"]}
     xs, ys = graph.xs, graph.ys
     reach = 2 * max(max(abs(value) for value in box) for box in boxes.values()) + max(space.values())
     found = []
-    corners = []
-    nodes = sorted(graph.nodes)
-    by_layer = {1: [v for v in nodes if v[0] == 1], 2: [v for v in nodes if v[0] == 2]}
+    by_layer = {1: sorted(v for v in graph.nodes if v[0] == 1), 2: sorted(v for v in graph.nodes if v[0] == 2)}
+
     for layer, members in by_layer.items():
         for i, v in enumerate(members):
             for w in members[i + 1:]:
@@ -217,23 +292,23 @@ def conflicts(graph, template, metal2):
                     continue
                 if graph.owner.get(v) is not None and graph.owner.get(v) == graph.owner.get(w):
                     continue
-                for first in features(graph, v, metal2):
-                    for second in features(graph, w, metal2):
-                        a = boxes[first]
-                        b = boxes[second]
-                        gap_x = max(0, dx + b[0] - a[2], -dx + a[0] - b[2])
-                        gap_y = max(0, dy + b[1] - a[3], -dy + a[1] - b[3])
-                        if (gap_x ** 2 + gap_y ** 2) ** 0.5 >= space[layer] and (gap_x or gap_y):
-                            continue
-                        found.append(((first, v), (second, w)))
-                        if dx == 0 or dy == 0 or (gap_x == 0 and gap_y == 0):
-                            continue
-                        overlap_x = min(a[2], dx + b[2]) - max(a[0], dx + b[0])
-                        overlap_y = min(a[3], dy + b[3]) - max(a[1], dy + b[1])
-                        if (gap_x and gap_y) or max(overlap_x, overlap_y) < width[layer]:
-                            between = ((layer, w[1], v[2]), (layer, v[1], w[2]))
-                            corners.append((first, v, second, w) + between)
-    return found, corners
+                for first in graph.features(v):
+                    for second in graph.features(w):
+                        if _gap(_at(boxes[first], 0, 0), _at(boxes[second], dx, dy)) < space[layer]:
+                            found.append(((first, v), (second, w)))
+    return found
+
+
+def _at(box, x, y):
+    return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
+
+
+def _gap(first, second):
+    gap_x = max(0, second[0] - first[2], first[0] - second[2])
+    gap_y = max(0, second[1] - first[3], first[1] - second[3])
+    if gap_x == 0 and gap_y == 0:
+        return -1
+    return (gap_x ** 2 + gap_y ** 2) ** 0.5
 
 
 def _apart(xs, ys, first, second, size):
@@ -241,3 +316,55 @@ def _apart(xs, ys, first, second, size):
     dx = max(0, abs(xs[first[0]] - xs[second[0]]) - size)
     dy = max(0, abs(ys[first[1]] - ys[second[1]]) - size)
     return (dx ** 2 + dy ** 2) ** 0.5
+
+
+def joined(nodes, pairs):
+    """Groups of nodes that the pairs join, by union-find in the order given."""
+    parent = {v: v for v in nodes}
+
+    def find(v):
+        while parent[v] != v:
+            parent[v] = parent[parent[v]]
+            v = parent[v]
+        return v
+
+    for a, b in pairs:
+        parent[find(a)] = find(b)
+    found = {}
+    for v in nodes:
+        found.setdefault(find(v), set()).add(v)
+    return list(found.values())
+
+
+def neighbours(graph, nodes):
+    """Pairs of nodes of one layer and row in neighbouring columns, which the
+    drawing joins because the gap between them is under the space rule."""
+    return [(v, w) for v in nodes for w in ((v[0], v[1] + 1, v[2]),) if w in nodes]
+
+
+def piece_area(graph, template, net, piece, taken, vias, bars, contacts):
+    """Drawn area (nm2) of one piece of one layer of a net."""
+    layer = next(iter(piece))[0]
+    half = (template.wire if layer == 1 else template.rule["M2.a"]) // 2
+    kinds = ("base", "via") if layer == 1 else ("base2", "via2")
+    boxes = feature_boxes(template)
+    region = db.Region()
+    for v in piece:
+        x, y = graph.xs[v[1]], graph.ys[v[2]]
+        shapes = [kinds[0]]
+        if layer == 1 and v in contacts:
+            shapes.append("pad")
+        if v in bars:
+            shapes.append("pin")
+        if (1, v[1], v[2]) in vias:
+            shapes.append(kinds[1])
+        for kind in shapes:
+            box = boxes[kind]
+            region.insert(db.Box(x + box[0], y + box[1], x + box[2], y + box[3]))
+        if v in graph.strip_boxes:
+            region.insert(db.Box(*graph.strip_boxes[v]))
+        for number, w in graph.incident[v]:
+            if w in piece and w > v and (number in taken or w[2] == v[2]):
+                wx, wy = graph.xs[w[1]], graph.ys[w[2]]
+                region.insert(db.Box(min(x, wx) - half, min(y, wy) - half, max(x, wx) + half, max(y, wy) + half))
+    return region.merged().area()

@@ -9,16 +9,44 @@ class GridError(Exception):
 
 @dataclass
 class Strip:
-    """Diffusion contacts of one column and row under one Metal1 strip.
+    """The diffusion contact of one column and row under one Metal1 strip.
 
-    The strip runs from its last contact towards its rail: onto the rail for a
-    supply, and to one Metal1 space short of it for a signal."""
+    The strip covers the contact and owns the routing nodes that it touches. It
+    runs on towards its rail: onto the rail for a supply, and to one Metal1
+    space short of it for a signal."""
     net: str
     kind: str
     column: int
-    tracks: list
+    contacts: list
+    low: int
+    high: int
+    rows: list
     to_rail: bool
-    outer: int = 0
+
+
+@dataclass
+class Line:
+    """A gate line: one poly line through one or both rows at a gate column.
+
+    In a split column a PMOS and an NMOS line of different nets stand at one x,
+    each ending in the band between the rows."""
+    net: str
+    column: int
+    kinds: str
+    box: tuple
+    length: int
+    split: bool = False
+    own: list = field(default_factory=list)
+    reach: int = None
+
+
+@dataclass
+class Group:
+    """Gate lines of one net joined by poly straps, which need one contact."""
+    net: str
+    lines: list
+    places: list = field(default_factory=list)
+    straps: list = field(default_factory=list)
 
 
 @dataclass
@@ -26,73 +54,48 @@ class Grid:
     """Routing grid of one placed cell, every coordinate in nm.
 
     Columns lie on the placement lattice, gates on odd steps and diffusion
-    contacts on even ones, so neighbouring columns are closer than one Metal1
-    pitch and the router keeps different nets off neighbouring nodes."""
+    contacts on even ones, and the rows are the platform's Metal2 tracks. Rows a
+    pitch apart keep the space rules whatever their pads, so only nodes of one row
+    in neighbouring columns may not hold different nets."""
     width: int
     columns: list
-    gates: dict
-    tracks: list
-    rows: dict
+    ys: list
+    metal1: list
     strips: list = field(default_factory=list)
+    lines: list = field(default_factory=list)
+    groups: list = field(default_factory=list)
     activ: list = field(default_factory=list)
-    polys: dict = field(default_factory=dict)
-    candidates: dict = field(default_factory=dict)
     contacts: list = field(default_factory=list)
+    straps: list = field(default_factory=list)
 
     @property
     def xs(self):
         return [x for x, _ in self.columns]
 
 
-def track_sets(devices, template, step=10):
-    """Sets of tracks one pitch or more apart: the lowest NMOS and highest PMOS
-    contact tracks, and between them either tracks counted from both rows or an
-    evenly spaced block at any offset on a step of 10 nm."""
-    pitch = template.track_pitch
+
+def contact_rows(template, kind, low, high):
+    """Diffusion contact height inside [low, high]: the routing row nearest the rail
+    where it fits, or the height nearest to that row. One contact per strip leaves
+    the inner routing rows free for wires across the diffusion."""
     reach = template.contact_reach
-    n_top = max((row_top(d, template)[1] for d in devices if d.kind == "n"), default=template.nmos_bottom)
-    p_bottom = min((row_top(d, template)[0] for d in devices if d.kind == "p"), default=template.pmos_top)
-    low_track = template.nmos_bottom + reach
-    high_track = template.pmos_top - reach
-    upward = list(range(low_track, high_track + 1, pitch))
-    downward = list(range(high_track, low_track - 1, -pitch))
-    need_n = sum(1 for y in upward if y + reach <= n_top)
-    need_p = sum(1 for y in downward if y - reach >= p_bottom)
-    found = set()
-    for count_n in range(need_n, len(upward) + 1):
-        for count_p in range(need_p, len(downward) + 1):
-            if count_n and count_p and downward[count_p - 1] - upward[count_n - 1] < pitch:
-                continue
-            found.add(tuple(sorted(upward[:count_n] + downward[:count_p])))
-    first, last = low_track + pitch, high_track - pitch
-    most = (last - first) // pitch + 1
-    for count in range(max(1, most - 1), most + 1):
-        for start in range(first, last - (count - 1) * pitch + 1, step):
-            found.add(tuple([low_track] + [start + i * pitch for i in range(count)] + [high_track]))
-    if not found:
-        raise GridError("the two rows leave no room for routing tracks")
-    sets = []
-    for tracks in sorted(found):
-        rows = {"n": [y for y in tracks if y + reach <= n_top], "p": [y for y in tracks if y - reach >= p_bottom]}
-        sets.append((list(tracks), rows))
-    return sets
+    first, last = low + reach, high - reach
+    if first > last:
+        return []
+    row = template.metal1_ys[0] if kind == "n" else template.metal1_ys[-1]
+    return [min(max(row, first), last)]
 
 
 def build_grid(placement, template, supplies=()):
     rule = template.rule
-    reach = template.contact_reach
     devices = placement.devices
     width = placement.sites * template.site
     name = placement.cell
-    try:
-        options = track_sets(devices.values(), template)
-    except GridError as error:
-        raise GridError(f"{name}: {error}") from None
-    n_top = max((row_top(d, template)[1] for d in devices.values() if d.kind == "n"), default=template.nmos_bottom)
-    p_bottom = min((row_top(d, template)[0] for d in devices.values() if d.kind == "p"), default=template.pmos_top)
+    half_contact = rule["Cnt.a"] // 2
+    endcap = rule["M1.c1"]
 
-    # columns: every lattice step whose widest Metal1 keeps half a space from the cell sides
-    room = rule["M1.b"] // 2 + template.via_pad_metal1[0] // 2
+    # columns: every lattice step whose widest pad keeps half a space from the cell sides
+    room = max(rule["M1.b"] // 2 + template.via_pad_metal1[0] // 2, rule["M2.b"] // 2 + template.via_pad_metal2[0] // 2)
     steps = []
     step = 0
     while template.column_x(step) + room <= width:
@@ -101,17 +104,19 @@ def build_grid(placement, template, supplies=()):
     if not steps or steps[-1] < placement.steps:
         raise GridError(f"{name}: the last contact column lies outside the cell")
     columns = [(template.column_x(k), "gate" if k % 2 else "contact") for k in steps]
+    ys = list(template.track_ys)
+    metal1 = [ys.index(y) for y in template.metal1_ys]
+    grid = Grid(width, columns, ys, metal1)
 
-    # devices: diffusions, gate lines and contact pieces
+    # devices: diffusions, contact pieces and gate columns
     boxes = device_boxes(placement, template)
-    activ = []
     pieces = {}
     slots = {}
     for device in devices.values():
         start = placement.starts[device.name]
         left, gate, right = 2 * start, 2 * start + device.span, 2 * start + 2 * device.span
         y0, y1 = row_top(device, template)
-        activ.append(boxes[device.name])
+        grid.activ.append(boxes[device.name])
         flipped = placement.flips[device.name]
         for column, side in ((left, "left"), (right, "right")):
             net = device.net_at(side, flipped)
@@ -123,115 +128,175 @@ def build_grid(placement, template, supplies=()):
             if key in pieces:
                 low, high = max(low, pieces[key][1]), min(high, pieces[key][2])
             pieces[key] = (net, low, high)
-        slots.setdefault(gate, []).append(device)
+        slots.setdefault(gate, {})
+        if device.kind in slots[gate]:
+            raise GridError(f"{name}: two devices of one row at x={template.column_x(gate)} nm")
+        slots[gate][device.kind] = device
+    if set(slots) & {key[0] for key in pieces}:
+        raise GridError(f"{name}: a gate and a contact column coincide")
 
-    gates = {}
-    polys = {}
-    for column, members in sorted(slots.items()):
-        nets = {d.gate for d in members}
-        if len(nets) != 1 or len({d.l for d in members}) != 1:
-            raise GridError(f"{name}: gate column at x={template.column_x(column)} nm holds two gate nets")
-        if column in {key[0] for key in pieces}:
-            raise GridError(f"{name}: gate and contact column coincide at x={template.column_x(column)} nm")
-        x = template.column_x(column)
-        length = members[0].l
-        kinds = {d.kind: d for d in members}
-        low = n_top + rule["Gat.d"]
-        high = p_bottom - rule["Gat.d"]
-        if "n" in kinds:
-            low = row_top(kinds["n"], template)[0] - rule["Gat.c"]
-        if "p" in kinds:
-            high = row_top(kinds["p"], template)[1] + rule["Gat.c"]
-            if "n" not in kinds:
-                low = min(low, row_top(kinds["p"], template)[0] - rule["Gat.c"])
-        if "n" in kinds and "p" not in kinds:
-            high = max(high, row_top(kinds["n"], template)[1] + rule["Gat.c"])
-        gates[column] = nets.pop()
-        polys[column] = (x - length // 2, low, x + length // 2, high)
-
-    # the track set with the most gate contact places, the least of any gate first
-    best = None
-    for tracks, rows in options:
-        try:
-            grid = _with_tracks(name, template, width, columns, gates, polys, activ, pieces, tracks, rows, supplies)
-        except GridError as error:
-            failure = error
-            continue
-        places = [len(found) for found in grid.candidates.values()]
-        key = (min(places, default=0), sum(places), len(tracks))
-        if best is None or key > best[0]:
-            best = (key, grid)
-    if best is None:
-        raise failure
-    grid = best[1]
-
-    # a gate line of one row must stay clear of the other row's diffusions
-    row_activ = {kind: [box for box, device in zip(activ, devices.values()) if device.kind == kind] for kind in ("p", "n")}
-    for column, box in polys.items():
-        kinds = {d.kind for d in slots[column]}
-        for kind in {"p", "n"} - kinds:
-            if any(_distance(box, other) < rule["Gat.d"] for other in row_activ[kind]):
-                raise GridError(f"{name}: the gate line at x={template.column_x(column)} nm comes within "
-                                f"Gat.d of a diffusion of the other row; the rows are too close")
-
-    return grid
-
-
-def _with_tracks(name, template, width, columns, gates, polys, activ, pieces, tracks, rows, supplies):
-    rule = template.rule
-    reach = template.contact_reach
-    grid = Grid(width, columns, gates, tracks, rows, activ=activ, polys=polys)
-
-    # contact strips
-    half_contact = rule["Cnt.a"] // 2
-    for (column, kind), (net, y0, y1) in sorted(pieces.items()):
-        on = sorted(t for t in rows[kind] if y0 + reach <= t <= y1 - reach)
-        if not on:
+    # strips
+    for (column, kind), (net, low, high) in sorted(pieces.items()):
+        found = contact_rows(template, kind, low, high)
+        if not found:
             raise GridError(f"{name}: the diffusion of {net} at x={template.column_x(column)} nm has no room for a contact")
-        # a strip leaves its innermost track free for wires that pass between the rows
-        if len(on) > 1:
-            on = on[:-1] if kind == "n" else on[1:]
-        if net in supplies:
-            outer = template.vss_y if kind == "n" else template.vdd_y
-        elif kind == "n":
-            outer = template.vss_y + template.rail_width // 2 + rule["M1.b"]
+        x = template.column_x(column)
+        grid.contacts.extend((x - half_contact, y - half_contact, x + half_contact, y + half_contact) for y in found)
+        bottom = min(found) - half_contact - endcap
+        top = max(found) + half_contact + endcap
+        owned = [t for t in metal1 if ys[t] + template.wire // 2 > bottom and ys[t] - template.wire // 2 < top]
+        if owned:
+            bottom = min(bottom, ys[owned[0]] - template.wire // 2)
+            top = max(top, ys[owned[-1]] + template.wire // 2)
+        to_rail = net in supplies
+        if kind == "n":
+            bottom = template.vss_y if to_rail else template.vss_y + template.rail_width // 2 + rule["M1.b"]
         else:
-            outer = template.vdd_y - template.rail_width // 2 - rule["M1.b"]
-        grid.strips.append(Strip(net, kind, column, on, net in supplies, outer))
+            top = template.vdd_y if to_rail else template.vdd_y - template.rail_width // 2 - rule["M1.b"]
+        owned = [t for t in metal1 if ys[t] + template.wire // 2 > bottom and ys[t] - template.wire // 2 < top]
+        grid.strips.append(Strip(net, kind, column, found, bottom, top, owned, to_rail))
+
+    # gate lines
+    for column, members in sorted(slots.items()):
         x = template.column_x(column)
-        grid.contacts.extend((x - half_contact, y - half_contact, x + half_contact, y + half_contact) for y in on)
+        if len({d.l for d in members.values()}) != 1:
+            raise GridError(f"{name}: gate lines of two lengths at x={x} nm")
+        length = next(iter(members.values())).l
+        half = length // 2
+        nets = {d.gate for d in members.values()}
+        groups = [members] if len(nets) == 1 else [{kind: device} for kind, device in sorted(members.items())]
+        for part in groups:
+            low = min(row_top(d, template)[0] for d in part.values()) - rule["Gat.c"]
+            high = max(row_top(d, template)[1] for d in part.values()) + rule["Gat.c"]
+            own = [boxes[d.name] for d in part.values()]
+            grid.lines.append(Line(next(iter(part.values())).gate, column, "".join(sorted(part)),
+                                   (x - half, low, x + half, high), length, len(nets) > 1, own))
 
-    # gate contact places: the contact keeps Cnt.e and its poly pad Gat.d from every
-    # diffusion, and the pad keeps Cnt.f from every diffusion contact and Gat.b from other lines
-    for column, line in polys.items():
-        x = template.column_x(column)
-        pad = max((line[2] - line[0]) // 2, template.poly_pad // 2)
-        places = []
-        for t, y in enumerate(tracks):
-            contact = (x - half_contact, y - half_contact, x + half_contact, y + half_contact)
-            poly = (x - pad, y - template.poly_pad // 2, x + pad, y + template.poly_pad // 2)
-            reach_line = None
-            if y < line[1]:
-                reach_line = (line[0], y, line[2], line[1])
-            elif y > line[3]:
-                reach_line = (line[0], line[3], line[2], y)
-            if any(_distance(contact, box) < rule["Cnt.e"] for box in activ):
-                continue
-            if any(_distance(poly, box) < rule["Gat.d"] for box in activ):
-                continue
-            if reach_line and any(_distance(reach_line, box) < rule["Gat.d"] for box in activ):
-                continue
-            if any(_distance(poly, box) < rule["Cnt.f"] for box in grid.contacts):
-                continue
-            if any(_distance(poly, other) < rule["Gat.b"] for key, other in polys.items() if key != column):
-                continue
-            places.append(t)
-        if not places:
-            raise GridError(f"{name}: gate at x={x} nm has no place for a contact")
-        grid.candidates[column] = places
+    # a gate line must stay clear of the other row's diffusions
+    rows = {kind: [boxes[d.name] for d in devices.values() if d.kind == kind] for kind in ("p", "n")}
+    for line in grid.lines:
+        for box in (rows["p"] if "p" not in line.kinds else []) + (rows["n"] if "n" not in line.kinds else []):
+            if _distance(line.box, box) < rule["Gat.d"]:
+                raise GridError(f"{name}: the gate line at x={template.column_x(line.column)} nm comes within "
+                                f"Gat.d of a diffusion beside it")
 
-
+    _join(grid, template)
+    _places(grid, template, name)
     return grid
+
+
+def middle_row(template):
+    """The routing row in the band between the NMOS and the PMOS row."""
+    return template.metal1_ys[(len(template.metal1_ys) - 1) // 2]
+
+
+def _join(grid, template):
+    """Strap neighbouring gate lines of one net in the band, where the strap
+    keeps Gat.d from every diffusion and Cnt.f from every diffusion contact."""
+    rule = template.rule
+    band = middle_row(template)
+    # as tall as a contact pad, so that a pad on it leaves no notch under Gat.b
+    half = template.poly_pad // 2
+    lines = sorted(grid.lines, key=lambda line: (line.column, line.kinds))
+    root = list(range(len(lines)))
+
+    def find(index):
+        while root[index] != index:
+            index = root[index]
+        return index
+
+    straps = []
+    for i, first in enumerate(lines):
+        for j, second in enumerate(lines):
+            if second.column - first.column != 2 or first.net != second.net or first.split or second.split:
+                continue
+            if first.length != second.length:
+                continue
+            strap = (first.box[0], band - half, second.box[2], band + half)
+            if any(_distance(strap, box) < rule["Gat.d"] for box in grid.activ):
+                continue
+            if any(_distance(strap, box) < rule["Cnt.f"] for box in grid.contacts):
+                continue
+            if not all(_reach_legal(line, band, grid, template) for line in (first, second)):
+                continue
+            straps.append((i, j, strap))
+            root[find(i)] = find(j)
+    members = {}
+    for index, line in enumerate(lines):
+        members.setdefault(find(index), []).append(index)
+    for key in sorted(members, key=lambda k: members[k][0]):
+        found = members[key]
+        group = Group(lines[found[0]].net, [lines[i] for i in found])
+        group.straps = [strap for i, j, strap in straps if i in found]
+        for line in group.lines:
+            if group.straps and not line.box[1] <= band <= line.box[3]:
+                line.reach = band
+        grid.groups.append(group)
+        grid.straps += group.straps
+
+
+def _reach_legal(line, y, grid, template):
+    """The line can run on from its rows to a contact pad at y."""
+    box = line.box
+    pad = template.poly_pad // 2
+    if box[1] <= y <= box[3]:
+        return True
+    if y < box[1]:
+        reach = (box[0], y - pad, box[2], box[1])
+    else:
+        reach = (box[0], box[3], box[2], y + pad)
+    return not any(_distance(reach, other) < template.rule["Gat.d"] for other in grid.activ
+                   if not any(other is mine for mine in line.own))
+
+
+def _places(grid, template, name):
+    """Gate contact places: the contact keeps Cnt.e and its poly pad Gat.d from every
+    diffusion, the pad keeps Cnt.f from every diffusion contact and Gat.b from the
+    lines of other nets, and the line runs on to it clear of other diffusions. A
+    split column keeps its NMOS contact below the middle row and its PMOS contact
+    above it, so their pads keep Gat.b whichever places the router takes."""
+    rule = template.rule
+    half_contact = rule["Cnt.a"] // 2
+    pad_half = template.poly_pad // 2
+    middle = middle_row(template)
+    for group in grid.groups:
+        spots = [(line.column, line) for line in group.lines]
+        for strap in group.straps:
+            centre = (strap[0] + strap[2]) // 2
+            spots.append((min(range(len(grid.columns)), key=lambda k: abs(grid.columns[k][0] - centre)), None))
+        places = set()
+        for column, line in spots:
+            x = grid.columns[column][0]
+            for t in grid.metal1:
+                y = grid.ys[t]
+                # a pad a row off a strap would leave a notch under Gat.b beside it
+                if (line is None or group.straps) and y != middle:
+                    continue
+                if line is not None and line.split and (y >= middle if line.kinds == "n" else y <= middle):
+                    continue
+                half = max(line.length // 2 if line else 0, pad_half)
+                contact = (x - half_contact, y - half_contact, x + half_contact, y + half_contact)
+                poly = (x - half, y - pad_half, x + half, y + pad_half)
+                if any(_distance(contact, box) < rule["Cnt.e"] for box in grid.activ):
+                    continue
+                if any(_distance(poly, box) < rule["Gat.d"] for box in grid.activ):
+                    continue
+                if any(_distance(poly, box) < rule["Cnt.f"] for box in grid.contacts):
+                    continue
+                if any(_distance(poly, other.box) < rule["Gat.b"] for other in grid.lines
+                       if not any(other is mine for mine in group.lines)):
+                    continue
+                if line is not None and not _reach_legal(line, y, grid, template):
+                    continue
+                places.add((column, t))
+        if not places:
+            where = ", ".join(str(template.column_x(line.column)) for line in group.lines)
+            raise GridError(f"{name}: the gate of {group.net} at x={where} nm has no place for a contact")
+        group.places = sorted(places)
+
+
+def _overlaps_x(first, second):
+    return first[0] < second[2] and second[0] < first[2]
 
 
 def _distance(first, second):

@@ -201,9 +201,11 @@ def build_lef(gds_path, cell_name, pins, layers, site="CoreSite", height=3.78):
         "  SYMMETRY X Y ;",
         f"  SITE {site} ;",
     ]
+    # a pin is its net's Metal1; Metal2 inside the cell is an obstruction whatever its net
     for pin in pins:
         name = pin["name"]
         shapes = collect(lambda root: root in pin_nodes[name])
+        shapes["Metal2"] = []
         lines += [f"  PIN {name}", f"    DIRECTION {pin['direction']} ;", f"    USE {pin['use']} ;"]
         if pin["use"] != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
@@ -215,6 +217,7 @@ def build_lef(gds_path, cell_name, pins, layers, site="CoreSite", height=3.78):
         lines += ["    END", f"  END {name}"]
 
     obstruction = collect(lambda root: root not in owner)
+    obstruction["Metal2"] = collect(lambda root: True)["Metal2"]
     if any(obstruction.values()):
         lines.append("  OBS")
         for layer_name, boxes in obstruction.items():

@@ -6,14 +6,14 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 SEED = 7
+# the project's least distance between the diffusions of a sensitive pair, nm
+D_MIN = 2000
 WIDTH_TIME = 30.0
 SPACING_TIME = 10.0
-SPREAD_TIME = 10.0
-SPREAD_TIME_WIDE = 30.0
+WIRING_TIME = 10.0
 HINT_ORDERS = 400
 ALIGN_WEIGHT = 3
 CROWD_WEIGHT = 2
-CONGESTION_WEIGHT = 10
 
 
 class PlaceError(Exception):
@@ -67,6 +67,9 @@ class Placement:
     deterministic: float = 0.0
     attempt: int = 1
     hint_sites: int = 0
+    column_bound: int = 0
+    capacity: int = None
+    crossing: list = field(default_factory=list)
 
     @property
     def gap(self):
@@ -182,7 +185,8 @@ def pair_terms(devices, pairs, d_min, geometry):
 
 
 class Model:
-    def __init__(self, devices, template, pairs=(), d_min=0, cuts=(), limit_steps=None, supplies=(), spread=False):
+    def __init__(self, devices, template, pairs=(), d_min=0, cuts=(), limit_steps=None, supplies=(), capacity=None,
+                 bound_steps=0):
         self.devices = devices
         self.template = template
         geometry = self.geometry = Geometry(template)
@@ -190,7 +194,7 @@ class Model:
         count = len(devices)
         rows = self.rows = {kind: [i for i, d in enumerate(devices) if d.kind == kind] for kind in ("p", "n")}
         span = limit_steps or sum(d.span + 1 for d in devices)
-        self.bound_steps = row_bound(devices)
+        self.bound_steps = max(row_bound(devices), bound_steps)
         if span < self.bound_steps:
             raise PlaceError("the slot limit is under the row bound")
 
@@ -204,12 +208,6 @@ class Model:
             model.AddNoOverlap([model.NewFixedSizeIntervalVar(start[i], devices[i].span, f"i_{devices[i].name}")
                                 for i in members])
 
-        # spread: every device starts on an even slot, so no two share a diffusion
-        # and an empty gate column lies between neighbours for the router
-        if spread:
-            for i, d in enumerate(devices):
-                half = model.NewIntVar(0, span, f"h_{d.name}")
-                model.Add(start[i] == 2 * half)
         self.sites_low = template.sites_for(2 * self.bound_steps)
         sites = self.sites = model.NewIntVar(self.sites_low, template.sites_for(2 * span), "sites")
         model.Add(sites * template.site >= template.width_of(0) + 2 * template.lattice * end)
@@ -236,9 +234,12 @@ class Model:
                                 model.AddBoolOr([touch.Not(), flip[i] if not fd else flip[i].Not(),
                                                  flip[j] if not fe else flip[j].Not()])
 
-        # gate lines of the two rows: one line only for one gate net
+        # gate lines of the two rows: one line for one gate net, or a split column of
+        # two narrow devices whose lines end in the band, each at its own contact
         self.cross = {}
         self.same = {}
+        self.split = {}
+        narrow = self.narrow = {i: splittable(d, template) for i, d in enumerate(devices)}
         for i in rows["p"]:
             for j in rows["n"]:
                 p, n = devices[i], devices[j]
@@ -246,7 +247,13 @@ class Model:
                 gate_n = start[j] + (n.span - 1) // 2
                 space = poly_space(p, n, template)
                 if space == 1:
-                    if not share_poly(p, n):
+                    if share_poly(p, n):
+                        continue
+                    if narrow[i] and narrow[j] and p.l == n.l:
+                        split = self.split[i, j] = model.NewBoolVar(f"x_{p.name}_{n.name}")
+                        model.Add(gate_p == gate_n).OnlyEnforceIf(split)
+                        model.Add(gate_p != gate_n).OnlyEnforceIf(split.Not())
+                    else:
                         model.Add(gate_p != gate_n)
                     continue
                 order = self.cross[i, j] = model.NewBoolVar(f"c_{p.name}_{n.name}")
@@ -259,6 +266,15 @@ class Model:
                 else:
                     model.Add(gate_p - gate_n >= space).OnlyEnforceIf(order.Not())
                 model.Add(gate_n - gate_p >= space).OnlyEnforceIf(apart)
+
+        # a device beside a split column shares its contact only when narrow itself, since
+        # its diffusion reaches the split contacts there
+        for (i, j), split in self.split.items():
+            for member in (i, j):
+                for (a, b), touch in self.touch.items():
+                    other = b if a == member else a if b == member else None
+                    if other is not None and not narrow[other]:
+                        model.AddBoolOr([touch.Not(), split.Not()])
 
         # sensitive pairs: every diffusion piece of one node d_min from every piece of the other
         self.spacing = None
@@ -299,21 +315,44 @@ class Model:
         for (i, j), same in self.same.items():
             self.aligned.append(same)
 
-        # spread of every signal net
+        # lattice columns spanned by every signal net, from its terminals: the gate line
+        # and the contact on each side of a device, as its flip puts them
         spread = []
-        self.net_ends = []
+        self.net_ends = {}
         for net in sorted({n for d in devices for n in (d.drain, d.gate, d.source)} - set(supplies)):
-            members = [i for i, d in enumerate(devices) if net in (d.drain, d.gate, d.source)]
-            if len(members) < 2:
+            columns = []
+            for i, d in enumerate(devices):
+                if d.gate == net:
+                    columns.append(2 * start[i] + d.span)
+                for terminal in ("drain", "source"):
+                    if getattr(d, terminal) != net:
+                        continue
+                    if d.drain == d.source:
+                        columns.append(2 * start[i])
+                        continue
+                    # drain on the right unless flipped
+                    right = 2 * d.span if terminal == "drain" else 0
+                    left = 2 * d.span - right
+                    columns.append(2 * start[i] + right + (left - right) * flip[i])
+            if len(columns) < 2:
                 continue
-            low = model.NewIntVar(0, span, "")
-            high = model.NewIntVar(0, span, "")
-            model.AddMinEquality(low, [start[i] for i in members])
-            model.AddMaxEquality(high, [start[i] + devices[i].span for i in members])
+            low = model.NewIntVar(0, 2 * span, f"l_{net}")
+            high = model.NewIntVar(0, 2 * span, f"r_{net}")
+            model.AddMinEquality(low, columns)
+            model.AddMaxEquality(high, columns)
             spread.append(high - low)
-            self.net_ends.append((low, high))
+            self.net_ends[net] = (low, high)
         self.wirelength = sum(spread) if spread else 0
         self.span = span
+
+        # routing capacity: the nets across any cut between two lattice columns fit the rows there
+        self.capacity = capacity
+        if capacity is not None and self.net_ends:
+            intervals = []
+            for net, (low, high) in self.net_ends.items():
+                size = model.NewIntVar(0, 2 * span, f"s_{net}")
+                intervals.append(model.NewIntervalVar(low, size, high, f"w_{net}"))
+            model.AddCumulative(intervals, [1] * len(intervals), capacity)
 
         # placements already rejected by the router
         for cut in cuts:
@@ -325,23 +364,6 @@ class Model:
                 literals.append(same.Not())
                 literals.append(flip[i] if not cut["flip"][d.name] else flip[i].Not())
             model.AddBoolOr(literals)
-
-    def congestion(self):
-        """Most signal nets that cross any one slot boundary."""
-        model = self.model
-        most = model.NewIntVar(0, len(self.net_ends), "most")
-        for boundary in range(1, self.span):
-            crossing = []
-            for low, high in self.net_ends:
-                left = model.NewBoolVar("")
-                right = model.NewBoolVar("")
-                cross = model.NewBoolVar("")
-                model.Add(low >= boundary).OnlyEnforceIf(left.Not())
-                model.Add(high <= boundary).OnlyEnforceIf(right.Not())
-                model.AddBoolOr([left.Not(), right.Not(), cross])
-                crossing.append(cross)
-            model.Add(most >= sum(crossing))
-        return most
 
     def crowding(self):
         """Gate lines of different nets in neighbouring slots, which crowd the gate contacts."""
@@ -406,25 +428,29 @@ def _solver(seed, limit):
     return solver
 
 
-def place(cell, template, d_min=2000, limit=None, seed=SEED, cuts=(), pairs=None, times=None, wider=0, spread=False):
+def place(cell, template, d_min=D_MIN, limit=None, seed=SEED, cuts=(), pairs=None, times=None, wider=0, capacity=None):
     devices = fingers(cell, template)
     pairs = cell.pairs if pairs is None else pairs
     d_min = int(round(d_min))
     supplies = {cell.power, cell.ground}
-    width_time, spacing_time, spread_time = times or (WIDTH_TIME, SPACING_TIME, SPREAD_TIME)
+    width_time, spacing_time, wiring_time = times or (WIDTH_TIME, SPACING_TIME, WIRING_TIME)
     if limit is not None:
-        width_time = spacing_time = spread_time = limit
+        width_time = spacing_time = wiring_time = limit
     started = time.process_time()
     try:
         terms = pair_terms(devices, pairs, d_min, Geometry(template))
     except PlaceError as error:
         raise PlaceError(f"{cell.name}: {error}") from None
+    columns = column_bound(devices, template, terms)
 
     # constructed first placement, handed to CP-SAT as a hint
-    hint = construct(devices, template, terms, seed, cuts, spread=spread)
+    hint = construct(devices, template, terms, seed, cuts, capacity=capacity, supplies=supplies)
     limit_steps = hint[2] if hint else None
 
-    first = Model(devices, template, pairs, d_min, cuts, limit_steps, supplies, spread)
+    def model():
+        return Model(devices, template, pairs, d_min, cuts, limit_steps, supplies, capacity, columns)
+
+    first = model()
     if hint:
         first.hint(hint[0], hint[1])
     first.model.Minimize(first.sites)
@@ -441,14 +467,14 @@ def place(cell, template, d_min=2000, limit=None, seed=SEED, cuts=(), pairs=None
     chosen = first.values(solver)
     least = solver.Value(first.spacing) if first.spacing is not None else None
 
-    # a wider cell, after a route was refused, gives the later solves room to spread
+    # a wider cell, after a route was refused, gives the later solves room
     if wider:
         sites += wider
         limit_steps = max(limit_steps or 0, (sites * template.site - template.width_of(0)) // (2 * template.lattice))
 
     # widest least pair spacing at that width
     if first.spacing is not None:
-        second = Model(devices, template, pairs, d_min, cuts, limit_steps, supplies, spread)
+        second = model()
         second.model.Add(second.sites <= sites)
         second.hint(*chosen)
         second.model.Maximize(second.spacing)
@@ -460,20 +486,13 @@ def place(cell, template, d_min=2000, limit=None, seed=SEED, cuts=(), pairs=None
             least = solver_two.Value(second.spacing)
 
     # shortest wiring at that width and spacing
-    third = Model(devices, template, pairs, d_min, cuts, limit_steps, supplies, spread)
+    third = model()
     third.model.Add(third.sites <= sites)
-    objective = third.wirelength - ALIGN_WEIGHT * sum(third.aligned) + CROWD_WEIGHT * third.crowding()
-    # a spread placement holds the pairs at d_min only and gives up the wider
-    # spacing for fewer nets across any slot, which the maze needs on a latch
-    if spread:
-        objective += CONGESTION_WEIGHT * third.congestion()
-        if times is None and limit is None:
-            spread_time = SPREAD_TIME_WIDE
-    elif least is not None:
+    if least is not None:
         third.model.Add(third.spacing >= least)
     third.hint(*chosen)
-    third.model.Minimize(objective)
-    solver_three = _solver(seed, spread_time)
+    third.model.Minimize(third.wirelength - ALIGN_WEIGHT * sum(third.aligned) + CROWD_WEIGHT * third.crowding())
+    solver_three = _solver(seed, wiring_time)
     status_three = solver_three.Solve(third.model)
     deterministic += solver_three.deterministic_time
     if status_three in (cp_model.OPTIMAL, cp_model.FEASIBLE):
@@ -482,12 +501,80 @@ def place(cell, template, d_min=2000, limit=None, seed=SEED, cuts=(), pairs=None
     result = make_placement(cell.name, devices, template, *chosen)
     result.sites = sites
     result.bound = bound
+    result.column_bound = template.sites_for(2 * columns)
     result.status = "optimal" if optimal else "feasible"
     result.seconds = time.process_time() - started
     result.deterministic = deterministic
     result.hint_sites = template.sites_for(2 * hint[2]) if hint else 0
     result.pairs = {f"{a}_{b}": spacing(result, a, b, template) for a, b in pairs}
+    result.capacity = capacity
+    result.crossing = crossing(result, supplies)
     return result
+
+
+def splittable(device, template):
+    """A device narrow enough to share its gate column with a line of another net:
+    its contact fits on the routing row next to the middle one, on its own side."""
+    rule = template.rule
+    rows = template.metal1_ys
+    middle = (len(rows) - 1) // 2
+    clear = max(rule["Cnt.e"] + rule["Cnt.a"] // 2, rule["Gat.d"] + template.poly_pad // 2)
+    low, high = row_top(device, template)
+    if device.kind == "n":
+        return middle >= 1 and high + clear <= rows[middle - 1]
+    return middle + 1 < len(rows) and low - clear >= rows[middle + 1]
+
+
+def column_bound(devices, template, terms, split=True):
+    """Least slots that the gate columns need: a PMOS and an NMOS share a column when
+    their gates are one net, or both are narrow enough to split it, and no sensitive
+    pair runs between their diffusions. The most slots that sharing saves is a
+    weighted matching, which a small CP-SAT model finds exactly."""
+    apart = {(a, b) for a, _, b, _, gap_y, need in terms if need is not None}
+    apart |= {(b, a) for a, b in apart}
+    model = cp_model.CpModel()
+    chosen = {}
+    for i, p in enumerate(devices):
+        if p.kind != "p":
+            continue
+        for j, n in enumerate(devices):
+            if n.kind != "n" or p.span != n.span or (i, j) in apart:
+                continue
+            if share_poly(p, n) or (split and p.l == n.l and splittable(p, template) and splittable(n, template)):
+                chosen[i, j] = model.NewBoolVar(f"m_{i}_{j}")
+    for index in range(len(devices)):
+        model.AddAtMostOne([var for key, var in chosen.items() if index in key])
+    model.Maximize(sum(devices[i].span * var for (i, _), var in chosen.items()))
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = SEED
+    if solver.Solve(model) != cp_model.OPTIMAL:
+        raise PlaceError("the column bound was not proven")
+    return sum(d.span for d in devices) - round(solver.ObjectiveValue())
+
+
+def crossing(placement, supplies=()):
+    """Signal nets across every cut between lattice columns, from their terminal columns."""
+    ends = {}
+    for device in placement.devices.values():
+        start = placement.starts[device.name]
+        flipped = placement.flips[device.name]
+        spots = ((device.gate, 2 * start + device.span), (device.net_at("left", flipped), 2 * start),
+                 (device.net_at("right", flipped), 2 * start + 2 * device.span))
+        for net, column in spots:
+            if net in supplies:
+                continue
+            ends.setdefault(net, []).append(column)
+    spans = [(min(found), max(found)) for found in ends.values() if len(found) > 1 and min(found) < max(found)]
+    return [sum(1 for low, high in spans if low <= cut < high) for cut in range(placement.steps)]
+
+
+def peak(counts):
+    """Cut with the most crossing nets, the first of equals."""
+    if not counts:
+        raise PlaceError("no cut to count")
+    most = max(counts)
+    return counts.index(most), most
 
 
 def make_placement(name, devices, template, starts, flips):
@@ -504,10 +591,11 @@ def make_placement(name, devices, template, starts, flips):
                      template.sites_for(2 * steps), 0, "", slots)
 
 
-def construct(devices, template, terms, seed, cuts=(), orders=HINT_ORDERS, spread=False):
-    """A legal placement by greedy packing of gate columns, best of a fixed number of orders."""
+def construct(devices, template, terms, seed, cuts=(), orders=HINT_ORDERS, capacity=None, supplies=()):
+    """A legal placement by greedy packing of gate columns, best of a fixed number of
+    orders, in which the fingers of one transistor stay side by side."""
     geometry = Geometry(template)
-    columns = _columns(devices, terms)
+    units = _units(devices, _columns(devices, terms))
     random_order = random.Random(seed)
     rejected = {_key(cut["start"], cut["flip"]) for cut in cuts}
     names = {d.name: d for d in devices}
@@ -516,19 +604,44 @@ def construct(devices, template, terms, seed, cuts=(), orders=HINT_ORDERS, sprea
                     for a, side_a, b, side_b, _, _ in terms})
     best = best_rank = None
     for attempt in range(orders):
-        order = list(range(len(columns)))
+        order = list(range(len(units)))
         if attempt:
             random_order.shuffle(order)
-        packed = _pack(devices, template, geometry, terms, [columns[i] for i in order], spread)
+        packed = _pack(devices, template, geometry, terms, [column for i in order for column in units[i]])
         if packed is None or _key(*packed[:2]) in rejected:
             continue
-        if best is not None and packed[2] > best[2]:
+        placement = make_placement("hint", names.values(), template, *packed[:2])
+        over = max(0, max(crossing(placement, supplies), default=0) - capacity) if capacity is not None else 0
+        if best is not None and (over, packed[2]) > best_rank[:2]:
             continue
-        least = least_spacing(make_placement("hint", names.values(), template, *packed[:2]), pairs, template)
-        candidate = rank(packed[2], least)
+        least = least_spacing(placement, pairs, template)
+        candidate = (over,) + rank(packed[2], least)
         if best is None or candidate < best_rank:
             best, best_rank = packed, candidate
     return best
+
+
+def _units(devices, columns):
+    """Columns joined into units wherever they hold fingers of one transistor."""
+    root = list(range(len(columns)))
+
+    def find(index):
+        while root[index] != index:
+            index = root[index]
+        return index
+
+    first = {}
+    for number, column in enumerate(columns):
+        for index in column:
+            parent = devices[index].parent
+            if parent in first:
+                root[find(number)] = find(first[parent])
+            else:
+                first[parent] = number
+    units = {}
+    for number in range(len(columns)):
+        units.setdefault(find(number), []).append(columns[number])
+    return [units[key] for key in sorted(units)]
 
 
 def rank(width, least):
@@ -574,7 +687,7 @@ def _columns(devices, terms):
     return columns
 
 
-def _pack(devices, template, geometry, terms, columns, spread=False):
+def _pack(devices, template, geometry, terms, columns):
     starts, flips = {}, {}
     last = {"p": None, "n": None}
     checks = {}
@@ -596,13 +709,11 @@ def _pack(devices, template, geometry, terms, columns, spread=False):
                 continue
             edge = starts[previous.name] + previous.span
             facing = previous.net_at("right", flips[previous.name])
-            if facing in (d.source, d.drain) and not spread:
+            if facing in (d.source, d.drain):
                 options.append((edge, d.drain == facing))
             else:
                 options.append((edge + 1, None))
         position = max(option[0] for option in options)
-        if spread:
-            position += position % 2
         for d, (edge, flipped) in zip(members, options):
             flips[d.name] = bool(flipped) if (flipped is not None and edge == position) else False
         while True:
@@ -611,7 +722,7 @@ def _pack(devices, template, geometry, terms, columns, spread=False):
                 starts[d.name] = gate - (d.span - 1) // 2
             if _legal(devices, template, geometry, terms, checks, starts, flips, members, last):
                 break
-            position += 2 if spread else 1
+            position += 1
             for d in members:
                 flips[d.name] = False
         for d in members:
@@ -738,6 +849,11 @@ def to_json(placement, template):
         "width_um": round(placement.sites * template.site / 1000, 3),
         "area_um2": round(placement.sites * template.site * template.height / 1e6, 4),
         "bound_sites": placement.bound,
+        "column_bound_sites": placement.column_bound,
+        "capacity": placement.capacity,
+        "cut_slots": slots(template),
+        "peak_crossing": (lambda cut: {"cut": cut[0], "x_um": round((template.column_x(cut[0]) + template.lattice // 2) / 1000, 4),
+                                       "nets": cut[1]})(peak(placement.crossing)) if placement.crossing else None,
         "gap_sites": placement.gap,
         "hint_sites": placement.hint_sites,
         "status": placement.status,
@@ -751,3 +867,56 @@ def to_json(placement, template):
         "starts": placement.starts,
         "flips": placement.flips,
     }
+
+
+def slots(template):
+    """Horizontal routing slots across a cut beside a device: every Metal2 row, and every
+    Metal1 row that no contact strip and no gate contact can take, by the router's own
+    spacing. The strips take the rows nearest the rails, and a gate contact may stand on
+    any row between them, so no Metal1 row is sure to be free."""
+    half = template.wire // 2
+    space = template.rule["M1.b"]
+    reach = template.rule["Cnt.a"] // 2 + template.rule["M1.c1"]
+    pad_x, pad_y = (size // 2 for size in template.contact_pad)
+    rows = template.metal1_ys
+    blocks = [(-half, y - reach, half, y + reach) for y in (rows[0], rows[-1])]
+    blocks += [(-pad_x, y - pad_y, pad_x, y + pad_y) for y in rows[1:-1]]
+    free = [y for y in rows if all(box_distance(block, (-half, y - half, half, y + half)) >= space for block in blocks)]
+    return len(template.track_ys) + len(free)
+
+
+def check_capacity(placement, template, supplies=(), capacity=None):
+    """Refuse a placement whose fullest cut carries more nets than the slots there.
+
+    Returns the cut and its count; the count is necessary for a route, not sufficient."""
+    capacity = slots(template) if capacity is None else capacity
+    cut, most = peak(crossing(placement, supplies))
+    if most > capacity:
+        x = (template.column_x(cut) + template.lattice // 2) / 1000
+        raise PlaceError(f"{placement.cell}: {most} nets cross the cut at x = {x:g} um, "
+                         f"over the {capacity} routing slots there")
+    return cut, most
+
+
+def from_record(record, cell, template, source="record"):
+    """The placement that a record of build/place/CELL.json describes."""
+    for key in ("cell", "sites", "starts", "flips"):
+        if key not in record:
+            raise PlaceError(f"{source}: the placement record has no '{key}'")
+    if record["cell"] != cell.name:
+        raise PlaceError(f"{source}: the record is of {record['cell']}, not {cell.name}")
+    devices = fingers(cell, template)
+    starts, flips = record["starts"], record["flips"]
+    names = sorted(d.name for d in devices)
+    for key, table, kind in (("starts", starts, int), ("flips", flips, bool)):
+        if not isinstance(table, dict) or sorted(table) != names:
+            raise PlaceError(f"{source}: '{key}' does not name the {len(names)} devices of {cell.name}")
+        if any(type(value) is not kind for value in table.values()):
+            raise PlaceError(f"{source}: '{key}' holds a value that is not {kind.__name__}")
+    if type(record["sites"]) is not int or record["sites"] <= 0:
+        raise PlaceError(f"{source}: 'sites' is not a positive whole number")
+    placement = make_placement(cell.name, devices, template, starts, flips)
+    if placement.sites > record["sites"]:
+        raise PlaceError(f"{source}: the devices need {placement.sites} sites, over the {record['sites']} recorded")
+    placement.sites = record["sites"]
+    return placement

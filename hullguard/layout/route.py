@@ -4,13 +4,13 @@ from dataclasses import dataclass, field
 import klayout.db as db
 import z3
 
-from .graph import REACH, RouteError, Unroutable, build_graph, feature_boxes
-from .maze import Maze
+from .graph import REACH, RouteError, Unroutable, build_graph, feature_boxes, joined, neighbours, piece_area
+from .maze import ITERATIONS, Maze
 
-# the first router's figure; hg_dice_1's route spends 7.5e6 of it (doc/generator.rst)
+# the first router's figure; hg_dice_1's route spends about 4e6 of it (report/generator.md)
 RESOURCE_LIMIT = 50_000_000
 ROUNDS = 300
-NEGOTIATIONS = 20
+NEGOTIATIONS = 3
 
 
 # clauses are built through the C interface: z3's Python layer spends most of
@@ -91,7 +91,6 @@ class RouteModel:
                 if (net, a) in use and (net, b) in use and graph.fixed.get(number) in (None, net):
                     take[net, number] = z3.Bool(f"e_{net}_{number}")
                     solver.add(_implies(take[net, number], _and(use[net, a], use[net, b])))
-        self.vertical = {v: z3.Bool(f"v_{v[1]}_{v[2]}") for v in graph.pads}
 
         # one net a node
         users = {}
@@ -101,7 +100,7 @@ class RouteModel:
             if len(found) > 1:
                 solver.add(z3.AtMost(*found, 1))
 
-        # strips are terminals, gates need one contact, pins a Metal2 track
+        # strips are terminals, each gate group needs a contact, each pin a site
         self.terminal = {net: set() for net in graph.nets}
         for net, groups in graph.strips.items():
             if net in graph.supplies:
@@ -113,24 +112,44 @@ class RouteModel:
         for number, net in graph.fixed.items():
             if net not in graph.supplies:
                 solver.add(take[net, number])
-        for net, columns in graph.gates.items():
-            for column, places in columns.items():
-                solver.add(_or([use[net, v] for v in places]))
+        contact = self.contact = {}
+        for net, groups in graph.gates.items():
+            for places in groups:
+                for v in places:
+                    if (net, v) in use and v not in contact:
+                        contact[v] = z3.Bool(f"c_{v[1]}_{v[2]}")
+                        solver.add(_implies(contact[v], use[net, v]))
+                solver.add(_or([contact[v] for v in places if v in contact]))
                 self.terminal[net].update(places)
+        for first, second in graph.contact_pairs:
+            if first in contact and second in contact:
+                solver.add(_not(_and(contact[first], contact[second])))
+        self.site = {}
         pin_ends = {}
-        for net, found in graph.pin_edges.items():
-            solver.add(_or([take[net, e] for e in found]))
-            for e in found:
-                for v in edges[e]:
-                    pin_ends.setdefault((net, v), []).append(take[net, e])
+        for net, sites in graph.pins.items():
+            chosen = []
+            for number, site in enumerate(sites):
+                var = self.site[net, number] = z3.Bool(f"p_{net}_{number}")
+                chosen.append(var)
+                solver.add(_implies(var, _and([use[net, v] for v in site.nodes] +
+                                              [take[net, e] for e in site.edges])))
+                clear = [_not(other) for v in site.keepout for other in users.get(v, [])]
+                if clear:
+                    solver.add(_implies(var, _and(clear)))
+                for v in site.nodes:
+                    pin_ends.setdefault((net, v), []).append(var)
+            solver.add(_or(chosen))
 
-        # no dead ends: a wire node joins two edges unless it ends a pin
+        # no dead ends: a wire node joins two edges unless it ends a pin or lengthens
+        # a piece along its row, as the area rules may need
         for (net, v), var in use.items():
             if v in self.terminal[net]:
                 continue
             degree = [take[net, number] for number, _ in graph.incident[v] if (net, number) in take]
             allowed = [z3.AtLeast(*degree, 2)] if len(degree) >= 2 else []
             allowed += pin_ends.get((net, v), [])
+            allowed += [take[net, number] for number, w in graph.incident[v]
+                        if (net, number) in take and w[0] == v[0] and w[2] == v[2]]
             solver.add(_implies(var, _or(allowed) if allowed else z3.BoolVal(False)))
 
         # metal spaces between nets: a feature at v excludes the features of other nets at w
@@ -149,15 +168,6 @@ class RouteModel:
                 else:
                     solver.add(_or(_not(literal), _not(present)))
 
-        # corners of one net that need a node between them
-        for first, v, second, w, between_a, between_b in graph.corners:
-            there = dict(self.feature(second, w))
-            for net, literal in self.feature(first, v):
-                if net in there:
-                    joins = [self.base(net, between) for between in (between_a, between_b)
-                             if between in graph.incident]
-                    solver.add(_or([_not(literal), _not(there[net])] + joins))
-
         # vias closer than V1.b, whatever their nets
         vias = {}
         for (net, number), var in take.items():
@@ -169,8 +179,8 @@ class RouteModel:
                 solver.add(_not(_and(_or(vias[first]), _or(vias[second]))))
 
     def assume(self, first, free=()):
-        """Assumptions that fix a first route: its nodes and edges used, every other
-        one unused but for the free nodes. Each assumption is named by (used, node)."""
+        """Assumptions that fix a first route: its nodes, edges and pin sites used, every
+        other one unused but for the free nodes. Each assumption is named by (used, node)."""
         assumptions = []
         named = {}
         for (net, v), var in self.use.items():
@@ -188,6 +198,16 @@ class RouteModel:
             literal = var if wanted else _not(var)
             assumptions.append(literal)
             named[literal.get_id()] = (wanted, a)
+        for (net, number), var in self.site.items():
+            site = self.graph.pins[net][number]
+            if first.pins.get(net) is site:
+                assumptions.append(var)
+                named[var.get_id()] = (True, site.nodes[1])
+        chosen = {v for found in first.contacts.values() for v in found}
+        for v, var in self.contact.items():
+            literal = var if v in chosen else _not(var)
+            assumptions.append(literal)
+            named[literal.get_id()] = (v in chosen, v)
         return assumptions, named
 
     def hint(self, first):
@@ -197,12 +217,6 @@ class RouteModel:
         for (net, number), var in self.take.items():
             self.solver.set_initial_value(var, z3.BoolVal(number in first.edges.get(net, ())))
 
-    def base(self, net, v):
-        holder = self.graph.owner.get(v)
-        if holder is not None:
-            return z3.BoolVal(holder == net)
-        return self.use.get((net, v), z3.BoolVal(False))
-
     def feature(self, kind, v):
         """(net, literal) for every net that can draw this feature at v."""
         graph = self.graph
@@ -211,21 +225,23 @@ class RouteModel:
             if holder is not None:
                 return [(holder, z3.BoolVal(True))]
             return [(net, self.use[net, v]) for net in graph.nets if (net, v) in self.use]
-        if kind in ("padv", "padh"):
-            net = graph.pads[v]
-            present = self.base(net, v)
-            direction = self.vertical[v] if kind == "padv" else _not(self.vertical[v])
-            return [(net, _and(present, direction))]
+        if kind == "pad":
+            return [(graph.pads[v], self.contact[v])] if v in self.contact else []
+        if kind == "pin":
+            found = []
+            for (net, number), var in self.site.items():
+                if v in graph.pins[net][number].nodes:
+                    found.append((net, var))
+            merged = {}
+            for net, var in found:
+                merged.setdefault(net, []).append(var)
+            return [(net, _or(found_vars)) for net, found_vars in merged.items()]
         if kind in ("via", "via2"):
-            number = self.via_at(v)
+            number = graph.via_edge(v)
+            if number is None:
+                return []
             return [(net, self.take[net, number]) for net in graph.nets if (net, number) in self.take]
         raise ValueError(kind)
-
-    def via_at(self, v):
-        for number, other in self.graph.incident[v]:
-            if other[0] != v[0]:
-                return number
-        return None
 
     def check(self, assumptions=()):
         # z3 counts resources over the solver's life and applies rlimit to each check
@@ -243,46 +259,31 @@ class RouteModel:
         return 0
 
 
-def joined(nodes, pairs):
-    """Groups of nodes that the pairs join, by union-find in the order given."""
-    parent = {v: v for v in nodes}
-
-    def find(v):
-        while parent[v] != v:
-            parent[v] = parent[parent[v]]
-            v = parent[v]
-        return v
-
-    for a, b in pairs:
-        parent[find(a)] = find(b)
-    found = {}
-    for v in nodes:
-        found.setdefault(find(v), set()).add(v)
-    return list(found.values())
-
-
-def neighbours(graph, nodes):
-    """Pairs of neighbouring nodes on one layer, which the drawing joins."""
-    return [(v, w) for v in nodes for _, w in graph.incident[v] if w in nodes and w[0] == v[0]]
-
-
-def components(graph, net, used, taken):
-    """Pieces of one net: nodes joined by taken edges, by neighbouring Metal1
-    nodes (which the drawing joins), by strips and by gate lines."""
+def components(graph, net, used, taken, contacts):
+    """Pieces of one net: nodes joined by taken edges, by neighbouring nodes of one
+    row (which the drawing joins), by strips and by the poly of a gate group."""
     pairs = [graph.edges[number] for number in taken]
     pairs += neighbours(graph, used)
-    for places in graph.gates.get(net, {}).values():
-        on = [v for v in places if v in used]
+    for places in graph.gates.get(net, []):
+        on = [v for v in places if v in used and v in contacts]
         pairs += [(v, on[0]) for v in on[1:]]
     return joined(used, pairs)
 
 
-def terminal_pieces(graph, net, pieces, taken):
+def chosen_contacts(model, values):
+    return {v for v, var in model.contact.items() if values(var)}
+
+
+def chosen_sites(model, values, net):
+    return [model.graph.pins[net][number] for (owner, number), var in model.site.items()
+            if owner == net and values(var)]
+
+
+def terminal_pieces(graph, net, pieces, sites, contacts):
     """The pieces that hold a strip, a gate contact or a pin of the net."""
     strip_nodes = {v for members in graph.strips.get(net, []) for v in members}
-    gate_nodes = {v for places in graph.gates.get(net, {}).values() for v in places}
-    pin_edges = {e for e in graph.pin_edges.get(net, []) if e in taken}
-    pin_nodes = {v for e in pin_edges for v in graph.edges[e]}
+    gate_nodes = {v for places in graph.gates.get(net, []) for v in places if v in contacts}
+    pin_nodes = {v for site in sites for v in site.nodes}
     return [piece for piece in pieces if piece & (strip_nodes | gate_nodes | pin_nodes)]
 
 
@@ -300,36 +301,41 @@ def connectivity_cuts(model, values):
     cuts = []
     for net in graph.nets:
         used, taken = net_state(model, values, net)
-        pieces = terminal_pieces(graph, net, components(graph, net, used, taken), taken)
+        sites = chosen_sites(model, values, net)
+        contacts = chosen_contacts(model, values)
+        pieces = terminal_pieces(graph, net, components(graph, net, used, taken, contacts), sites, contacts)
         if len(pieces) <= 1:
             continue
         strips = graph.strips.get(net, [])
-        columns = graph.gates.get(net, {})
+        groups = graph.gates.get(net, [])
         for piece in pieces:
             boundary = []
             for v in piece:
                 for number, w in graph.incident[v]:
                     if w in piece:
                         continue
-                    if w[0] == v[0] and (net, w) in model.use:
-                        boundary.append(model.use[net, w])
-                    elif (net, number) in model.take:
+                    if (net, number) in model.take:
                         boundary.append(model.take[net, number])
-            for places in columns.values():
-                if any(v in piece for v in places):
-                    boundary += [model.use[net, w] for w in places if w not in piece]
+                for w in ((v[0], v[1] + 1, v[2]), (v[0], v[1] - 1, v[2])):
+                    if w not in piece and (net, w) in model.use:
+                        boundary.append(model.use[net, w])
+            for places in groups:
+                if any(v in piece and v in contacts for v in places):
+                    boundary += [model.contact[w] for w in places if w not in piece and w in model.contact]
 
             # a terminal that this piece must reach
             inside = []
             outside = [members for members in strips if not any(v in piece for v in members)]
             if not outside:
-                missing = [places for places in columns.values() if not any(v in piece and v in used for v in places)]
-                pin_inside = [e for e in graph.pin_edges.get(net, [])
-                              if graph.edges[e][0] in piece and graph.edges[e][1] in piece]
+                missing = [places for places in groups if not any(v in piece and v in contacts for v in places)]
+                pin_sites = [number for (owner, number) in model.site if owner == net]
+                reached = any(values(model.site[net, number]) and set(graph.pins[net][number].nodes) <= piece
+                              for number in pin_sites)
                 if missing:
-                    inside = [model.use[net, v] for v in missing[0] if v in piece]
-                elif net in graph.pin_edges and not any(e in taken for e in pin_inside):
-                    inside = [model.take[net, e] for e in pin_inside]
+                    inside = [model.contact[v] for v in missing[0] if v in piece and v in model.contact]
+                elif pin_sites and not reached:
+                    inside = [model.site[net, number] for number in pin_sites
+                              if set(graph.pins[net][number].nodes) <= piece]
                 else:
                     continue
             anchored = any(v in members for members in strips for v in piece)
@@ -347,8 +353,9 @@ def kept(model, values):
     dropped = set()
     for net in graph.nets:
         used, taken = net_state(model, values, net)
-        pieces = components(graph, net, used, taken)
-        wanted = terminal_pieces(graph, net, pieces, taken)
+        contacts = chosen_contacts(model, values)
+        pieces = components(graph, net, used, taken, contacts)
+        wanted = terminal_pieces(graph, net, pieces, chosen_sites(model, values, net), contacts)
         for piece in pieces:
             if piece not in wanted:
                 dropped.update(model.use[net, v] for v in piece)
@@ -382,24 +389,29 @@ def area_cuts(model, values, template, with_pieces=False):
             holders[v] = net
     for net in graph.nets:
         mine = {v for v, holder in holders.items() if holder == net}
-        # pieces of one layer: neighbouring nodes of one net are drawn joined
-        for piece in joined(mine, neighbours(graph, mine)):
+        bars = {v for site in chosen_sites(model, values, net) for v in site.nodes}
+        # pieces of one layer: neighbouring nodes of one row are drawn joined
+        for piece in joined(mine, neighbours(graph, mine) +
+                            [graph.edges[number] for number, _ in _taken(model, values, net)
+                             if graph.edges[number][0][0] == graph.edges[number][1][0]]):
             layer = next(iter(piece))[0]
             half = width[layer] // 2
             region = db.Region()
             for v in piece:
                 x, y = graph.xs[v[1]], graph.ys[v[2]]
                 shapes = [kinds[layer][0]]
-                if layer == 1 and v in graph.pads and graph.pads[v] == net:
-                    shapes.append("padv" if values(model.vertical[v]) else "padh")
-                number = model.via_at(v)
+                if layer == 1 and v in model.contact and values(model.contact[v]):
+                    shapes.append("pad")
+                if v in bars:
+                    shapes.append("pin")
+                number = graph.via_edge(v)
                 if number is not None and (net, number) in model.take and values(model.take[net, number]):
                     shapes.append(kinds[layer][1])
                 for kind in shapes:
                     box = boxes[kind]
                     region.insert(db.Box(x + box[0], y + box[1], x + box[2], y + box[3]))
-                if v in graph.outer:
-                    region.insert(db.Box(x - half, min(y, graph.outer[v]), x + half, max(y, graph.outer[v])))
+                if v in graph.strip_boxes:
+                    region.insert(db.Box(*graph.strip_boxes[v]))
                 for _, w in graph.incident[v]:
                     if w in piece and w > v:
                         wx, wy = graph.xs[w[1]], graph.ys[w[2]]
@@ -416,53 +428,104 @@ def area_cuts(model, values, template, with_pieces=False):
                     if w[0] == layer and (net, w) in model.use:
                         escape.append(model.use[net, w])
             condition = [_not(model.use[net, v]) for v in piece if (net, v) in model.use]
-            # the other pad direction can give the piece its area
-            for v in piece:
-                if layer == 1 and v in graph.pads and graph.pads[v] == net:
-                    vertical = model.vertical[v]
-                    escape.append(_not(vertical) if values(vertical) else vertical)
             cuts.append(_or(condition + escape) if condition + escape else z3.BoolVal(False))
             small.append(piece)
     return (cuts, small) if with_pieces else cuts
 
 
-def route(grid, cell, template, limit=RESOURCE_LIMIT, seed=0, metal2=False, rounds=ROUNDS, reach=REACH,
-          negotiations=NEGOTIATIONS):
+def grow(graph, proposal, template, near, via_near):
+    """Give every Metal1 and Metal2 piece of a proposal its least area, M1.d or M2.d,
+    by adding free nodes of its row beside it. Returns the nodes of pieces that
+    found no room, for the maze to route elsewhere."""
+    least = {1: template.rule["M1.d"] * 1000, 2: template.rule["M2.d"] * 1000}
+    stuck = set()
+    for net in graph.nets:
+        for _ in range(8):
+            held = {}
+            for v, owner in graph.owner.items():
+                held.setdefault(v, set()).add(owner)
+            for other, nodes in proposal.nodes.items():
+                for v in nodes:
+                    held.setdefault(v, set()).add(other)
+            for other, site in proposal.pins.items():
+                if site is not None:
+                    for v in site.keepout:
+                        held.setdefault(v, set()).add("#pin")
+            nodes = proposal.nodes.get(net, set())
+            taken = proposal.edges.get(net, set())
+            vias = {v for number in taken for v in graph.edges[number]
+                    if graph.edges[number][0][0] != graph.edges[number][1][0]}
+            site = proposal.pins.get(net)
+            bars = set(site.nodes) if site is not None else set()
+            pairs = [graph.edges[number] for number in taken if graph.edges[number][0][0] == graph.edges[number][1][0]]
+            pieces = joined(nodes, pairs + neighbours(graph, nodes))
+            contacts = proposal.contacts.get(net, set())
+            small = [piece for piece in pieces
+                     if piece_area(graph, template, net, piece, taken, vias, bars, contacts) < least[next(iter(piece))[0]]]
+            if not small:
+                break
+            piece = small[0]
+            options = []
+            for v in sorted(piece):
+                for w in ((v[0], v[1] - 1, v[2]), (v[0], v[1] + 1, v[2])):
+                    if w in piece or w not in graph.allowed[net] or held.get(w, set()) - {net}:
+                        continue
+                    if any(held.get(u, set()) - {net} for u in near[w]):
+                        continue
+                    options.append((v, w))
+            if not options:
+                stuck |= piece
+                break
+            v, w = options[0]
+            nodes.add(w)
+            taken.add(next(number for number, other in graph.incident[v] if other == w))
+    return stuck
+
+
+def _taken(model, values, net):
+    return [(number, var) for (owner, number), var in model.take.items() if owner == net and values(var)]
+
+
+def route(grid, cell, template, limit=RESOURCE_LIMIT, seed=0, rounds=ROUNDS, reach=REACH,
+          negotiations=NEGOTIATIONS, iterations=None):
     """A route in which z3 finds every rule of the cell satisfied.
 
-    With no negotiations z3 searches alone. Otherwise the maze proposes a route
-    for every net and z3 checks it under assumptions: the proposal's nodes and
-    edges are used and all others are not, except near a piece that an area
-    rule wants larger, where z3 may add metal. z3 chooses the pads. A core that
-    names the proposal goes back to the maze as history. When no proposal holds
-    within the fixed count, the placement is refused."""
+    The maze proposes a route for every net and z3 checks it under assumptions:
+    the proposal's nodes, edges and pin sites are used and all others are not,
+    except near a piece that an area rule wants larger, where z3 may add metal. A
+    core that names the proposal goes back to the maze as history. When no
+    proposal holds within the fixed count, the placement is refused."""
     started = time.process_time()
-    graph = build_graph(grid, cell, template, metal2, reach)
+    graph = build_graph(grid, cell, template, reach)
     model = RouteModel(graph, cell, limit, seed)
-    maze = Maze(graph) if negotiations else None
+    maze = Maze(graph, iterations or ITERATIONS, template)
     rounds_used = 0
     # area cuts stay in the solver, so the nodes freed for them stay free for later proposals
     free = set()
-    for negotiation in range(max(1, negotiations)):
-        proposal = maze.run() if maze else None
-        if maze and not proposal.legal:
+    for negotiation in range(negotiations):
+        proposal = maze.run()
+        if not proposal.legal:
+            # only z3's objections start another negotiation
+            raise Unroutable(f"{cell.name}: the maze left {len(proposal.overused)} nodes overused after "
+                             f"{proposal.iterations} rounds")
+        stuck = grow(graph, proposal, template, maze.near, maze.via_near)
+        if stuck:
+            maze.refuse(stuck)
             continue
-        if proposal:
-            model.hint(proposal)
+        model.hint(proposal)
         while True:
             rounds_used += 1
             if rounds_used > rounds:
                 raise RouteError(f"{cell.name}: the route was still open after {rounds} rounds")
-            assumptions, named = model.assume(proposal, free) if proposal else ([], {})
+            assumptions, named = model.assume(proposal, free)
             answer = model.check(assumptions)
             if answer == z3.unknown:
                 raise RouteError(f"{cell.name}: z3 gave up ({model.solver.reason_unknown()}) "
                                  f"within a resource limit of {limit}")
             if answer == z3.unsat:
-                core = [named[literal.get_id()] for literal in model.solver.unsat_core()] if assumptions else []
+                core = [named[literal.get_id()] for literal in model.solver.unsat_core()]
                 if not core:
-                    raise Unroutable(f"{cell.name}: this placement has no route" +
-                                     (" with Metal2" if metal2 else " in Metal1"))
+                    raise Unroutable(f"{cell.name}: this placement has no route")
                 barred = {v for used, v in core if not used}
                 if barred - free and all(not used for used, _ in core):
                     free |= barred
@@ -480,17 +543,19 @@ def route(grid, cell, template, limit=RESOURCE_LIMIT, seed=0, metal2=False, roun
                 cuts, small = area_cuts(model, values, template, with_pieces=True)
                 for piece in small:
                     free |= {w for v in piece for _, w in graph.incident[v]} | piece
+                    free |= {w for v in piece for w in ((v[0], v[1] - 1, v[2]), (v[0], v[1] + 1, v[2]))
+                             if w in graph.incident}
             if not cuts:
                 result = read_route(model, values)
                 result.seconds = time.process_time() - started
                 result.rlimit = model.spent()
                 result.rounds = rounds_used
-                result.negotiations = negotiation + 1 if maze else 0
-                result.iterations = proposal.iterations if proposal else 0
+                result.negotiations = negotiation + 1
+                result.iterations = proposal.iterations
                 return result
             model.solver.add(*cuts)
     raise Unroutable(f"{cell.name}: no proposal held within {negotiations} rounds of "
-                     f"{maze.iterations_per_run if maze else 0} maze iterations")
+                     f"{maze.iterations_per_run} maze iterations")
 
 
 def read_route(model, values):
@@ -500,20 +565,15 @@ def read_route(model, values):
     taken = {edges[number]: net for (net, number), var in model.take.items() if values(var)}
     nodes = {(c, t): net for (layer, c, t), net in used.items() if layer == 1}
     for (layer, c, t), net in graph.owner.items():
-        if net in graph.supplies:
-            nodes[(c, t)] = net
+        nodes[(c, t)] = net
     route_edges = {((a[1], a[2]), (b[1], b[2])): net for (a, b), net in taken.items() if a[0] == b[0] == 1}
     metal2 = {((a[1], a[2]), (b[1], b[2])): net for (a, b), net in taken.items() if a[0] == b[0] == 2}
     vias = sorted((a[1], a[2]) for (a, b), net in taken.items() if a[0] != b[0])
-    contacts = sorted((v[1], v[2]) for net, columns in graph.gates.items()
-                      for places in columns.values() for v in places if used.get(v) == net)
+    contacts = sorted((v[1], v[2]) for v in chosen_contacts(model, values))
     pins = {}
-    for net, found in graph.pin_edges.items():
-        for number in found:
-            if values(model.take[net, number]):
-                a, b = edges[number]
-                pins[net] = ((a[1], a[2]), (b[1], b[2]))
-                break
-    wide = sorted((v[1], v[2]) for v in graph.pads if not values(model.vertical[v]))
+    for net in graph.pins:
+        for site in chosen_sites(model, values, net):
+            pins[net] = ((site.nodes[0][1], site.nodes[0][2]), (site.nodes[-1][1], site.nodes[-1][2]))
+            break
     upper = {(c, t): net for (layer, c, t), net in used.items() if layer == 2}
-    return Route(nodes, route_edges, contacts, pins, metal2, vias, 0.0, 0, wide, metal2_nodes=upper)
+    return Route(nodes, route_edges, contacts, pins, metal2, vias, 0.0, 0, [], metal2_nodes=upper)

@@ -4,6 +4,10 @@ from pathlib import Path
 
 DEFAULT = Path(__file__).resolve().parents[2] / "tech" / "sg13g2_template.toml"
 
+# Metal2 track pitch of the flow's ihp-sg13g2 platform (make_tracks.tcl), in both directions;
+# the row height is nine such pitches, so the tracks meet every row alike in either flip
+PLATFORM_PITCH = 420
+
 
 class TemplateError(Exception):
     pass
@@ -87,10 +91,23 @@ class Template:
         if self.lattice * 2 < self.contact_reach * 2 + rule["Act.b"]:
             raise TemplateError(f"{path}: a lattice of {self.lattice} nm leaves no diffusion space at a break")
 
-        # vias and their pads
+        # vias and their pads, every pad with its endcaps along x
         self.via = rule["V1.a"]
         self.via_pad_metal1 = (self.via + 2 * rule["V1.c1"], self.via + 2 * rule["V1.c"])
-        self.via_pad_metal2 = (rule["M2.a"], self.via + 2 * rule["M2.c1"])
+        self.via_pad_metal2 = (self.via + 2 * rule["M2.c1"], max(rule["M2.a"], self.via + 2 * rule["M2.c"]))
+        self.contact_pad = (rule["Cnt.a"] + 2 * rule["M1.c1"], rule["Cnt.a"] + 2 * rule["M1.c"])
+
+        # routing rows: horizontal Metal2 on the platform's tracks inside the cell, and
+        # Metal1 on those of them that keep M1.b from both rails
+        self.pitch = PLATFORM_PITCH
+        if self.pitch < rule["M2.a"] + rule["M2.b"]:
+            raise TemplateError(f"{path}: a Metal2 pitch of {self.pitch} nm is under M2.a plus M2.b")
+        half_rail = self.rail_width // 2
+        self.track_ys = [k * self.pitch for k in range(1, self.height // self.pitch + 1)
+                         if k * self.pitch + rule["M2.a"] // 2 + rule["M2.b"] // 2 <= self.height]
+        low = self.vss_y + half_rail + rule["M1.b"] + self.wire // 2
+        high = self.vdd_y - half_rail - rule["M1.b"] - self.wire // 2
+        self.metal1_ys = [y for y in self.track_ys if low <= y <= high]
 
     def half_span(self, length):
         """Lattice steps from a gate centre to its contacts: the least odd count that keeps Cnt.f."""

@@ -1,0 +1,7 @@
+name = "hg_case_strap"
+
+[pins]
+Y = "output"
+A = "input"
+VDD = "power"
+VSS = "ground"
