@@ -1,10 +1,9 @@
 import time
 from dataclasses import dataclass, field
 
-import klayout.db as db
 import z3
 
-from .graph import REACH, RouteError, Unroutable, build_graph, feature_boxes, joined, neighbours, piece_area
+from .graph import REACH, RouteError, Unroutable, build_graph, joined, neighbours, piece_area
 from .maze import ITERATIONS, Maze
 
 # the first router's figure; hg_dice_1's route spends about 4e6 of it (report/generator.md)
@@ -375,9 +374,6 @@ def area_cuts(model, values, template, with_pieces=False):
     """Clauses against Metal1 and Metal2 pieces under the least area, M1.d and M2.d."""
     graph = model.graph
     least = {1: template.rule["M1.d"] * 1000, 2: template.rule["M2.d"] * 1000}
-    width = {1: template.wire, 2: template.rule["M2.a"]}
-    kinds = {1: ("base", "via"), 2: ("base2", "via2")}
-    boxes = feature_boxes(template)
     cuts = []
     small = []
     holders = {}
@@ -387,36 +383,17 @@ def area_cuts(model, values, template, with_pieces=False):
     for v, net in graph.owner.items():
         if net not in graph.supplies:
             holders[v] = net
+    contacts = chosen_contacts(model, values)
     for net in graph.nets:
         mine = {v for v, holder in holders.items() if holder == net}
         bars = {v for site in chosen_sites(model, values, net) for v in site.nodes}
+        taken = {number for number, _ in _taken(model, values, net)}
+        vias = {v for number in taken for v in graph.edges[number] if graph.edges[number][0][0] != graph.edges[number][1][0]}
         # pieces of one layer: neighbouring nodes of one row are drawn joined
         for piece in joined(mine, neighbours(graph, mine) +
-                            [graph.edges[number] for number, _ in _taken(model, values, net)
-                             if graph.edges[number][0][0] == graph.edges[number][1][0]]):
+                            [graph.edges[number] for number in taken if graph.edges[number][0][0] == graph.edges[number][1][0]]):
             layer = next(iter(piece))[0]
-            half = width[layer] // 2
-            region = db.Region()
-            for v in piece:
-                x, y = graph.xs[v[1]], graph.ys[v[2]]
-                shapes = [kinds[layer][0]]
-                if layer == 1 and v in model.contact and values(model.contact[v]):
-                    shapes.append("pad")
-                if v in bars:
-                    shapes.append("pin")
-                number = graph.via_edge(v)
-                if number is not None and (net, number) in model.take and values(model.take[net, number]):
-                    shapes.append(kinds[layer][1])
-                for kind in shapes:
-                    box = boxes[kind]
-                    region.insert(db.Box(x + box[0], y + box[1], x + box[2], y + box[3]))
-                if v in graph.strip_boxes:
-                    region.insert(db.Box(*graph.strip_boxes[v]))
-                for _, w in graph.incident[v]:
-                    if w in piece and w > v:
-                        wx, wy = graph.xs[w[1]], graph.ys[w[2]]
-                        region.insert(db.Box(min(x, wx) - half, min(y, wy) - half, max(x, wx) + half, max(y, wy) + half))
-            if region.merged().area() >= least[layer]:
+            if piece_area(graph, template, net, piece, taken, vias, bars, contacts) >= least[layer]:
                 continue
             escape = []
             for v in piece:
@@ -433,24 +410,16 @@ def area_cuts(model, values, template, with_pieces=False):
     return (cuts, small) if with_pieces else cuts
 
 
-def grow(graph, proposal, template, near, via_near):
-    """Give every Metal1 and Metal2 piece of a proposal its least area, M1.d or M2.d,
-    by adding free nodes of its row beside it. Returns the nodes of pieces that
-    found no room, for the maze to route elsewhere."""
+def grow(maze, template):
+    """Give every Metal1 and Metal2 piece of the maze's proposal its least area, M1.d
+    or M2.d, by adding free nodes of its row beside it. Returns the nodes of pieces
+    that found no room, for the maze to route elsewhere."""
+    graph, proposal = maze.graph, maze.result
     least = {1: template.rule["M1.d"] * 1000, 2: template.rule["M2.d"] * 1000}
     stuck = set()
     for net in graph.nets:
         for _ in range(8):
-            held = {}
-            for v, owner in graph.owner.items():
-                held.setdefault(v, set()).add(owner)
-            for other, nodes in proposal.nodes.items():
-                for v in nodes:
-                    held.setdefault(v, set()).add(other)
-            for other, site in proposal.pins.items():
-                if site is not None:
-                    for v in site.keepout:
-                        held.setdefault(v, set()).add("#pin")
+            held = maze.holders()
             nodes = proposal.nodes.get(net, set())
             taken = proposal.edges.get(net, set())
             vias = {v for number in taken for v in graph.edges[number]
@@ -470,7 +439,7 @@ def grow(graph, proposal, template, near, via_near):
                 for w in ((v[0], v[1] - 1, v[2]), (v[0], v[1] + 1, v[2])):
                     if w in piece or w not in graph.allowed[net] or held.get(w, set()) - {net}:
                         continue
-                    if any(held.get(u, set()) - {net} for u in near[w]):
+                    if any(held.get(u, set()) - {net} for u in maze.near[w]):
                         continue
                     options.append((v, w))
             if not options:
@@ -508,7 +477,7 @@ def route(grid, cell, template, limit=RESOURCE_LIMIT, seed=0, rounds=ROUNDS, rea
             # only z3's objections start another negotiation
             raise Unroutable(f"{cell.name}: the maze left {len(proposal.overused)} nodes overused after "
                              f"{proposal.iterations} rounds")
-        stuck = grow(graph, proposal, template, maze.near, maze.via_near)
+        stuck = grow(maze, template)
         if stuck:
             maze.refuse(stuck)
             continue

@@ -32,7 +32,7 @@ The sites and area are those of `make` (build/place/CELL.json and the `signoff r
 | hullguard/char/ | characterisation of the extracted cells and the Liberty writer |
 | hullguard/strike.py | the strike bench that `signoff run` starts for each latch |
 | hullguard/write.py | the write bench that `signoff run` starts for hg_dice_1 |
-| tools/ | schematic benches against the kit's cells, the Verilog writer and the reports |
+| tools/ | schematic benches against the kit's cells, the Verilog writer, the pin access check and the reports |
 | lef/, lib/, verilog/ | committed views, rebuilt and compared by `signoff run` |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/, report/ | documents and short results of the latest run |
