@@ -65,12 +65,12 @@ Routing
 
 Every route comes from a negotiated-congestion maze router and a check by z3. In each round every net is ripped up and routed again alone by Dijkstra, from its first strip to the nearest terminal, and on, then to the cheapest pin bar whose Metal2 clearance it does not use. A step costs 1 along a Metal1 column and 2 along a Metal1 row, 1 along a Metal2 row and 2 up a Metal2 column, and 1.5 through a via, and each cost is multiplied by one plus the present factor times the number of other nets at the node and beside it, with the node's history added to the base. The present factor starts at 0.5 and grows by a tenth each round, and every node left overused gains one unit of history. A piece of Metal1 or Metal2 under its least area, M1.d or M2.d, is lengthened along its row by its cheapest free neighbour, so the negotiation sees the metal that the area rules add. The node that first reaches a gate group is its contact, and a group gets one contact. The rounds stop when no node is shared or beside another net's node or via, no two vias break V1.b and no pin's clearance holds metal, or when the fewest overused nodes seen has not fallen for 100 rounds, which refuses the placement.
 
-z3 then checks the proposal under assumptions: the proposal's nodes, edges, contacts and pin bars are used and all others are not, except around a piece that an area rule wants larger, where z3 may add metal. z3 answers on the node and edge choices alone, and each answer is checked for pieces of a net that do not reach all its terminals and for pieces under M1.d or M2.d, which get a cut and another question. A wire node joins two edges unless it ends a pin or lengthens a piece along its row. The resource limit is 5e7 for every route, counted over all the rounds of one route, and unknown fails the build. When z3 finds the proposal illegal, the nodes of its unsat core get four units of history and the maze runs on, at most three times. A proposal is never drawn without z3's sat answer.
+z3 then checks the proposal under assumptions: the proposal's nodes, edges, contacts and pin bars are used and all others are not, except around a piece that an area rule wants larger, where z3 may add metal. z3 answers on the node and edge choices alone, and each answer is checked for pieces of a net that do not reach all its terminals and for pieces under M1.d or M2.d, which get a cut and another question. A wire node joins two edges unless it ends a pin or lengthens a piece along its row. The resource limit is 5e7 for every route, counted over all the rounds of one route, and unknown fails the build. The routes of report/generator.md spend 5.3e5 to 5.6e6 of it, so the largest leaves a margin of about nine. When z3 finds the proposal illegal, the nodes of its unsat core get four units of history and the maze runs on, at most three times. A proposal is never drawn without z3's sat answer.
 
 Routing schedule
 ----------------
 
-The placements tried are a fixed list of three, each routed with up to three negotiations of at most 300 maze rounds: the placer is asked for at most 5, 5 and 4 nets across any cut. hg_dice_1 routes on the first in about 50 s of one core. When every attempt is refused the build takes longer than the 120 s asked of a latch (signoff/pending, ``build:latch_generator_time``). Each refused placement is cut from the later solves together with its mirror image. When all three are refused, the build fails, and build/place/CELL.json still records the first placement and the figures of every attempt.
+The placements tried are a fixed list of three, each routed with up to three negotiations of at most 300 maze rounds: the placer is asked for at most 5, 5 and 4 nets across any cut. hg_dice_1 routes on the first in about 50 s of one core. The cells and probes of report/generator.md converge within 62 maze rounds, so 300 leaves a margin of almost five, and the 100 rounds of patience cut a refused placement short: a schedule forced to refuse every attempt (capacities 8, 8 and 7) stopped after 112 to 150 rounds an attempt and took 110 s of one core in all. At the schedule's own capacities each placement takes about 40 s, so three refusals would pass the 120 s asked of a latch (signoff/pending, ``build:latch_generator_time``). Each refused placement is cut from the later solves together with its mirror image. When all three are refused, the build fails, and build/place/CELL.json still records the first placement and the figures of every attempt.
 
 The capacity asked was set from placements of hg_dice_1 made with it (one placement each, solves of 10, 3 and 3 s) and routed by the maze of this change. With at most 4 nets across a cut (41 sites) the maze converged in 12 rounds before the area growth was added, and with 5 (35 sites) in 17 rounds with it. With 6 (32 sites) the best of 600 rounds left 3 nodes overused without the area growth, and with it 22 were left after 1500 rounds. With 7 (30 sites) 23 were left at best. Vertical Metal2 at every column let the 6-net placement converge in 468 rounds without the area growth and did not help with it, so vertical Metal2 stays at contact columns. These runs came before the pins' stub clearance was added, and with it the build's own placement at 5 nets routes in the rounds that report/generator.md gives. The generator's figures for the cells and probes are in report/generator.md, which names its run.
 

@@ -2,6 +2,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from .place import box_distance
+
 REACH = 6
 
 
@@ -163,7 +165,7 @@ def build_graph(grid, cell, template, reach=REACH):
                 if owner.get(v) == strip.net:
                     continue
                 near = [kind for kind in ("base", "via", "pad", "pin")
-                        if _gap(box, _at(boxes[kind], xs[c], ys[t])) < space]
+                        if box_distance(box, _at(boxes[kind], xs[c], ys[t])) < space]
                 if near:
                     barred.setdefault(v, set()).add(strip.net)
 
@@ -261,7 +263,7 @@ def _keepout(xs, ys, column, row, template, way):
     for t, y_node in enumerate(ys):
         for k, x in enumerate(xs):
             near = [_at(boxes[kind], x, y_node) for kind in ("base2", "via2")]
-            if any(_gap(box, other) < template.rule["M2.b"] for box in near for other in swept):
+            if any(box_distance(box, other) < template.rule["M2.b"] for box in near for other in swept):
                 found.append((2, k, t))
     return found
 
@@ -294,21 +296,13 @@ def conflicts(graph, template):
                     continue
                 for first in graph.features(v):
                     for second in graph.features(w):
-                        if _gap(_at(boxes[first], 0, 0), _at(boxes[second], dx, dy)) < space[layer]:
+                        if box_distance(_at(boxes[first], 0, 0), _at(boxes[second], dx, dy)) < space[layer]:
                             found.append(((first, v), (second, w)))
     return found
 
 
 def _at(box, x, y):
     return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
-
-
-def _gap(first, second):
-    gap_x = max(0, second[0] - first[2], first[0] - second[2])
-    gap_y = max(0, second[1] - first[3], first[1] - second[3])
-    if gap_x == 0 and gap_y == 0:
-        return -1
-    return (gap_x ** 2 + gap_y ** 2) ** 0.5
 
 
 def _apart(xs, ys, first, second, size):

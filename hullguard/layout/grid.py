@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from .place import device_boxes, row_top
+from .place import box_distance, device_boxes, row_top
 
 
 class GridError(Exception):
@@ -176,7 +176,7 @@ def build_grid(placement, template, supplies=()):
     rows = {kind: [boxes[d.name] for d in devices.values() if d.kind == kind] for kind in ("p", "n")}
     for line in grid.lines:
         for box in (rows["p"] if "p" not in line.kinds else []) + (rows["n"] if "n" not in line.kinds else []):
-            if _distance(line.box, box) < rule["Gat.d"]:
+            if box_distance(line.box, box) < rule["Gat.d"]:
                 raise GridError(f"{name}: the gate line at x={template.column_x(line.column)} nm comes within "
                                 f"Gat.d of a diffusion beside it")
 
@@ -213,9 +213,9 @@ def _join(grid, template):
             if first.length != second.length:
                 continue
             strap = (first.box[0], band - half, second.box[2], band + half)
-            if any(_distance(strap, box) < rule["Gat.d"] for box in grid.activ):
+            if any(box_distance(strap, box) < rule["Gat.d"] for box in grid.activ):
                 continue
-            if any(_distance(strap, box) < rule["Cnt.f"] for box in grid.contacts):
+            if any(box_distance(strap, box) < rule["Cnt.f"] for box in grid.contacts):
                 continue
             if not all(_reach_legal(line, band, grid, template) for line in (first, second)):
                 continue
@@ -245,7 +245,7 @@ def _reach_legal(line, y, grid, template):
         reach = (box[0], y - pad, box[2], box[1])
     else:
         reach = (box[0], box[3], box[2], y + pad)
-    return not any(_distance(reach, other) < template.rule["Gat.d"] for other in grid.activ
+    return not any(box_distance(reach, other) < template.rule["Gat.d"] for other in grid.activ
                    if not any(other is mine for mine in line.own))
 
 
@@ -277,13 +277,13 @@ def _places(grid, template, name):
                 half = max(line.length // 2 if line else 0, pad_half)
                 contact = (x - half_contact, y - half_contact, x + half_contact, y + half_contact)
                 poly = (x - half, y - pad_half, x + half, y + pad_half)
-                if any(_distance(contact, box) < rule["Cnt.e"] for box in grid.activ):
+                if any(box_distance(contact, box) < rule["Cnt.e"] for box in grid.activ):
                     continue
-                if any(_distance(poly, box) < rule["Gat.d"] for box in grid.activ):
+                if any(box_distance(poly, box) < rule["Gat.d"] for box in grid.activ):
                     continue
-                if any(_distance(poly, box) < rule["Cnt.f"] for box in grid.contacts):
+                if any(box_distance(poly, box) < rule["Cnt.f"] for box in grid.contacts):
                     continue
-                if any(_distance(poly, other.box) < rule["Gat.b"] for other in grid.lines
+                if any(box_distance(poly, other.box) < rule["Gat.b"] for other in grid.lines
                        if not any(other is mine for mine in group.lines)):
                     continue
                 if line is not None and not _reach_legal(line, y, grid, template):
@@ -297,11 +297,3 @@ def _places(grid, template, name):
 
 def _overlaps_x(first, second):
     return first[0] < second[2] and second[0] < first[2]
-
-
-def _distance(first, second):
-    gap_x = max(0, second[0] - first[2], first[0] - second[2])
-    gap_y = max(0, second[1] - first[3], first[1] - second[3])
-    if gap_x == 0 and gap_y == 0:
-        return -1
-    return (gap_x ** 2 + gap_y ** 2) ** 0.5
