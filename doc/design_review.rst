@@ -1043,8 +1043,9 @@ issue.
      - ``column_bound`` in hullguard/layout/place.py, in the placement model
        and in build/place/CELL.json (``column_bound_sites``);
        tests/test_capacity.py gives 25 columns and 28 sites without split
-       columns and 25 sites with them. tools/sizing.py reports the same bound.
-       hg_dice_1 is drawn at 36 sites, over the goal, on
+       columns and 25 sites with them. tools/sizing.py reports the same bound
+       from its next run; report/sizing.md, of 604380c, still gives the
+       PMOS row's. hg_dice_1 is drawn at 36 sites, over the goal, on
        signoff/pending.
    * - 20
      - The CI budget breaks: the sized hg_dice_1 took 1392 to 1788 s of one
