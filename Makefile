@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all test cells cell views template signoff report report-generator report-char report-strikes report-sizing report-sizing-points clean
+.PHONY: all test cells cell views template signoff report report-generator report-char report-strikes report-sizing clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -97,14 +97,10 @@ report-strikes: views $(KIT_LATCH)
 		sf=$(STRIKES)/sf/strike.json fs=$(STRIKES)/fs/strike.json \
 		> report/strikes.md
 
-# the sizing sweep of both latches on their schematics, not part of make report for its length
-report-sizing: $(STAMP)
-	$(PYTHON) tools/sizing.py hg_dice_1 hg_lihl_1 --jobs $(JOBS) --run "$(RUN)" > report/sizing.md
-
-# the drawn hg_dice_1 (factors 1) beside the sweep's choice (gate 1.5 times the drawn), each tried in mismatch
-report-sizing-points: $(STAMP)
-	$(PYTHON) tools/sizing.py hg_dice_1 --point 1,1,1 --point 1,1.5,1 --jobs $(JOBS) --run "$(RUN)" \
-		--runs build/sim/sizing_points --record build/sim/sizing_points/sizing.json > report/sizing_points.md
+# the sizing sweep on the schematic with the wiring of the drawn cell, not part of make report for its length;
+# hg_lihl_1 joins once it is drawn and extracted
+report-sizing: build/extracted/hg_dice_1.spice $(KIT_LATCH) $(STAMP)
+	$(PYTHON) tools/sizing.py hg_dice_1 --jobs $(JOBS) --run "$(RUN)" > report/sizing.md
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -86,6 +87,79 @@ def test_write_deck():
     assert ".lib cornerMOSlv.lib mos_ss" in prepared.splitlines()
 
 
+# energy deck and figure
+
+def test_energy_deck():
+    deck = latch_bench.energy_deck(latch_bench.STORAGE["hg_dice_1"], 1)
+    lines = deck.splitlines()
+    assert lines[0] == "latch write energy of 1 over 0, GATE high 1000 ps"
+    assert "vd d 0 pwl(0.0000n 0 4.0000n 0 4.0200n {supply})" in lines
+    assert ("vgate gate 0 pwl(0.0000n 0 0.2000n 0 0.2200n {supply} 3.2000n {supply} 3.2200n 0 "
+            "4.9900n 0 5.0100n {supply} 5.9900n {supply} 6.0100n 0)") in lines
+    assert ".ic v(xdut.x0)=0 v(xdut.x1)={supply} v(xdut.x2)=0 v(xdut.x3)={supply}" in lines
+    assert ".tran 1p 8.1000n" in lines
+    assert ".meas tran charge integ i(vdd) from=3.9000n to=8.0000n" in lines
+    assert ".meas tran quiet_before avg i(vdd) from=3.6000n to=3.9000n" in lines
+    assert ".meas tran quiet_after avg i(vdd) from=7.8000n to=8.0000n" in lines
+    assert ".meas tran end_x1 find v(xdut.x1) at=8.0000n" in lines
+    kit = latch_bench.energy_deck(latch_bench.STORAGE[latch_bench.KIT_LATCH], 0).splitlines()
+    assert ".ic v(xdut.qint)={supply}" in kit
+    assert ".meas tran end_qint find v(xdut.qint) at=8.0000n" in kit
+
+
+# a write window of 3.9 to 8.0 ns
+START, STOP = 3.9e-9, 8.0e-9
+
+
+def pulse_measures(leakage_before=1e-9, leakage_after=1e-9):
+    """i(vdd) measures of a 100 uA, 1 ns pulse over the given leakage on either side."""
+    length = STOP - START
+    leaked = (leakage_before + leakage_after) / 2 * length
+    return {"charge": -(100e-6 * 1e-9 + leaked), "quiet_before": -leakage_before, "quiet_after": -leakage_after}
+
+
+def test_energy_of_a_current_pulse():
+    # 100 uA for 1 ns from 1.2 V is 120 fJ, over a leakage of 1 nA
+    assert latch_bench.write_energy(pulse_measures(), 1.2, START, STOP, 0) == pytest.approx(120.0, rel=1e-9)
+
+
+def test_energy_of_writing_a_one_leaves_out_the_load():
+    # q rising takes 23.4 fF times 1.2 V from the supply, 33.7 fJ on top of the 120 fJ pulse
+    values = pulse_measures()
+    values["charge"] -= 23.4e-15 * 1.2
+    assert latch_bench.write_energy(values, 1.2, START, STOP, 1) == pytest.approx(120.0, rel=1e-9)
+
+
+def test_energy_with_uneven_leakage():
+    # 1 and 3 nA on either side are taken off as 2 nA over the whole window
+    values = pulse_measures(1e-9, 3e-9)
+    assert latch_bench.write_energy(values, 1.2, START, STOP, 0) == pytest.approx(120.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("side", ["quiet_before", "quiet_after"])
+def test_energy_with_current_left_at_a_window_end_fails(side):
+    # 10 uA still flows at one end of the window, where 1 nA leaks at the other
+    values = pulse_measures()
+    values[side] = -10e-6
+    with pytest.raises(latch_bench.BenchError, match="does not hold exactly one write"):
+        latch_bench.write_energy(values, 1.2, START, STOP, 0)
+
+
+@pytest.mark.parametrize("name", latch_bench.ENERGY_MEASURES)
+def test_energy_with_a_measure_missing_fails(name):
+    values = pulse_measures()
+    del values[name]
+    with pytest.raises(latch_bench.BenchError, match=f"no value for {name}"):
+        latch_bench.write_energy(values, 1.2, START, STOP, 0)
+
+
+def test_negative_energy_fails():
+    values = pulse_measures()
+    values["charge"] = -values["charge"]
+    with pytest.raises(latch_bench.BenchError, match="negative"):
+        latch_bench.write_energy(values, 1.2, START, STOP, 0)
+
+
 def test_point_from_text():
     point = latch_bench.point_from_text("fs,1.08,-40")
     assert (point.name, point.process, point.vdd, point.temp) == ("fs_1.08V_-40C", "fs", 1.08, -40.0)
@@ -100,16 +174,20 @@ def test_point_from_bad_text(text):
 # recorded ngspice output through a stand-in ngspice
 
 @pytest.fixture
-def replay(tmp_path, monkeypatch):
+def stand_in(tmp_path, monkeypatch):
     output = tmp_path / "output.txt"
     fake = tmp_path / "bin" / "ngspice"
     fake.parent.mkdir()
     fake.write_text(f"#!/bin/sh\ncat {output}\n")
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    return output
 
+
+@pytest.fixture
+def replay(tmp_path, stand_in):
     def probe(text):
-        output.write_text(text)
+        stand_in.write_text(text)
         bench = latch_bench.Bench(tmp_path / "runs")
         target = latch_bench.targets_for(["hg_dice_1"])[0]
         return bench.probe(target, SLOW, 1, 2000.0, tmp_path / "runs" / "write1_00")
@@ -157,6 +235,37 @@ def test_no_output(replay):
         replay("")
 
 
+@pytest.fixture
+def replay_energy(tmp_path, stand_in):
+    def energy(text):
+        stand_in.write_text(text)
+        bench = latch_bench.Bench(tmp_path / "runs")
+        target = latch_bench.targets_for(["hg_dice_1"])[0]
+        return bench.energy(target, TYP, 1)
+    return energy
+
+
+def recorded_energy():
+    return (CASES / "latch_bench_energy.txt").read_text()
+
+
+def test_recorded_energy(replay_energy):
+    # 97.6568 fC from 1.2 V, less 0.377 nA of leakage over 4.1 ns and the 23.4 fF load taken to 1.2 V
+    assert replay_energy(recorded_energy()) == pytest.approx(117.1863 - 33.696, abs=1e-4)
+
+
+def test_energy_of_a_value_not_written(replay_energy):
+    text = recorded_energy().replace("end_q               =  1.200000e+00", "end_q               =  5.430471e-08")
+    with pytest.raises(latch_bench.BenchError, match="energy1: 1 not written"):
+        replay_energy(text)
+
+
+def test_energy_run_with_current_left(replay_energy):
+    text = recorded_energy().replace("quiet_after         =  -3.622565e-10", "quiet_after         =  -2.5e-06")
+    with pytest.raises(latch_bench.BenchError, match="energy1: supply current 2500 nA"):
+        replay_energy(text)
+
+
 # one real run of the kit latch
 
 def test_kit_latch_writes(tmp_path):
@@ -165,6 +274,28 @@ def test_kit_latch_writes(tmp_path):
     assert bench.probe(target, TYP, 1, latch_bench.HIGH_PS, tmp_path / "write1_00")
     assert bench.runs == 1
     assert (tmp_path / "write1_00" / ".spiceinit").read_text().endswith("set num_threads=1\n")
+
+
+def test_dice_latch_write_energy(tmp_path, capsys):
+    bench = latch_bench.Bench(tmp_path)
+    targets = latch_bench.targets_for(["hg_dice_1"])
+    points = latch_bench.corner_points(["typ"])
+    assert latch_bench.run_energy(bench, targets, points, 2)
+    assert bench.runs == 2
+
+    line = capsys.readouterr().out.strip()
+    found = re.fullmatch(r"energy hg_dice_1 typ \(tt, 1.2 V, 25 C\): 0 (\S+) fJ, 1 (\S+) fJ, mean (\S+) fJ", line)
+    assert found, line
+    for energy in map(float, found.groups()):
+        assert 10.0 < energy < 3000.0
+
+    # the storage and q end at the written value
+    for new in (0, 1):
+        expected = latch_bench.levels(latch_bench.STORAGE["hg_dice_1"], new)
+        names = [f"end_{latch_bench.measure_name(node)}" for node in expected]
+        log = (tmp_path / "hg_dice_1" / "typ" / f"energy{new}" / f"energy{new}.log").read_text()
+        values = latch_bench.schematic_delay.parse_measures(log, names, positive=False)
+        assert latch_bench.settled(values, expected, 1.2, "end")
 
 
 # voltages and charges

@@ -141,3 +141,116 @@ def test_given_points_are_each_tried_and_none_chosen():
     points = [result(20.0, 300.0), result(30.0, 400.0), result(10.0, 100.0, missing=KEYS[0])]
     chosen, tried = sizing.try_each(points, lambda point: samples(100))
     assert chosen is None and [entry[0] for entry in tried] == [points[1], points[0]]
+
+
+def sited(pair, slowest, sites):
+    found = result(pair, slowest)
+    found.sites = sites
+    return found
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_point_just_over_the_area_goal_yields_to_one_that_fits(order):
+    # the goal of 46.3 um2 allows 25 sites; 26 is just over
+    points = [sited(40.0, 300.0, 26), sited(20.0, 300.0, 25)]
+    assert pick([points[index] for index in order], sites=25) is points[1]
+
+
+def test_point_over_the_area_goal_is_picked_when_none_fits():
+    points = [sited(40.0, 300.0, 27), sited(20.0, 300.0, 26)]
+    assert pick(points, sites=25) is points[0]
+
+
+def test_ranked_order_puts_the_points_that_fit_first():
+    points = [sited(40.0, 300.0, 27), sited(20.0, 300.0, 25), sited(30.0, 200.0, 24)]
+    assert sizing.ranked(points, sites=25) == [points[2], points[1], points[0]]
+
+
+def test_area_goal_in_sites():
+    from hullguard.layout.template import Template
+    assert sizing.area_sites("hg_dice_1", Template()) == 25
+
+
+def test_area_goal_missing_fails(tmp_path):
+    from hullguard.layout.template import Template
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[goal]]\nfigure = "hg_dly2_1.area_um2"\nmax = 16.33\n')
+    with pytest.raises(SizingError, match="no single area goal"):
+        sizing.area_sites("hg_dice_1", Template(), limits)
+
+
+def test_scaled_from_the_drawn_factors():
+    # the committed transmission gates are twice the first ones, so gate 3 is 1.5 times them
+    text = scaled((ROOT / "cells" / "hg_dice_1" / "hg_dice_1.spice").read_text(), "hg_dice_1",
+                  {"storage": 1.0, "gate": 3.0, "driver": 2.0}, {"storage": 1.0, "gate": 2.0, "driver": 2.0})
+    assert "XT1N X0 gate1 d_int VSS sg13_lv_nmos w=2.55u" in text
+    assert "XT1P X0 gate_b1 d_int VDD sg13_lv_pmos w=3.36u" in text
+    assert "XDP2 d_int d_n VDD VDD sg13_lv_pmos w=4.48u" in text
+
+
+@pytest.mark.parametrize("width, kind, expected", [(2125, "n", 2130), (2120, "n", 2115), (1275, "n", 1280),
+                                                    (2805, "p", 2805), (170, "n", 300)])
+def test_finger_width_splits_evenly(width, kind, expected):
+    from hullguard.layout.template import Template
+    assert sizing.finger_width(width, kind, Template()) == expected
+
+
+def test_wired_schematic_loads_each_net_before_ends():
+    text = ".subckt cell Q D GATE VDD VSS\nXN0 Q D VSS VSS sg13_lv_nmos w=0.42u l=0.13u\n.ends\n"
+    out = sizing.wired(text, "cell", {"X0": 2.5e-15, "d_int": 7.25e-15}, "VSS")
+    assert out.splitlines()[-3:] == ["cwire_X0 X0 VSS 2.5000f", "cwire_d_int d_int VSS 7.2500f", ".ends"]
+
+
+def test_wired_schematic_without_ends_fails():
+    with pytest.raises(SizingError, match="no .ends"):
+        sizing.wired(".subckt cell Q D GATE VDD VSS\n", "cell", {"X0": 1e-15}, "VSS")
+
+
+def test_cell_file_without_sizing_table_fails(tmp_path):
+    (tmp_path / "hg_dice_1.toml").write_text('name = "hg_dice_1"\n')
+    with pytest.raises(SizingError, match=r"\[sizing\]"):
+        sizing.drawn_factors(tmp_path, "hg_dice_1")
+
+
+def inverter_build(tmp_path, width):
+    """hg_case_inv1 with a [sizing] table, its placement record and an extraction of the given NMOS width."""
+    import json
+    import shutil
+    from hullguard.layout.netlist import read_cell
+    from hullguard.layout.place import place, to_json
+    from hullguard.layout.template import Template
+    template = Template()
+    folder = tmp_path / "hg_case_inv1"
+    shutil.copytree(ROOT / "tests" / "cases" / "hg_case_inv1", folder)
+    with open(folder / "hg_case_inv1.toml", "a") as toml:
+        toml.write("\n[sizing]\nstorage = 1.0\ngate = 1.0\ndriver = 1.0\n")
+    placement = place(read_cell(folder), template, d_min=0, pairs=[])
+    record = tmp_path / "record.json"
+    record.write_text(json.dumps(to_json(placement, template)))
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt hg_case_inv1 Y A VDD VSS\n"
+                         f"X0 Y A VSS VSS sg13_lv_nmos w={width}u l=0.13u\n"
+                         "X1 Y A VDD VDD sg13_lv_pmos w=0.42u l=0.13u\n"
+                         "C0 Y VSS 1.2f\nC1 A VSS 0.8f\n.ends\n")
+    return folder, record, extracted, template
+
+
+def test_calibration_on_the_committed_cell(tmp_path):
+    folder, record, extracted, template = inverter_build(tmp_path, 0.42)
+    calibration = sizing.calibrate("hg_case_inv1", folder, record, extracted, template, ["Y", "A"])
+    assert [row[0] for row in calibration.rows] == ["Y", "A"]
+    assert calibration.rows[0][2] == pytest.approx(1.2e-15)
+
+
+def test_calibration_on_an_extraction_of_another_cell_fails(tmp_path):
+    # the extraction's NMOS is 0.52 um wide, where the schematic has 0.42 um
+    folder, record, extracted, template = inverter_build(tmp_path, 0.52)
+    with pytest.raises(SizingError, match="not of the committed cell"):
+        sizing.calibrate("hg_case_inv1", folder, record, extracted, template, ["Y", "A"])
+
+
+def test_calibration_without_a_placement_record_fails(tmp_path):
+    from hullguard.layout.template import Template
+    with pytest.raises(SizingError, match="not found"):
+        sizing.calibrate("hg_dice_1", ROOT / "cells" / "hg_dice_1", tmp_path / "none.json",
+                         tmp_path / "none.spice", Template())

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write width, D-to-Q delay and GATE capacitance of a latch schematic, from ngspice."""
+"""Write width, write energy, D-to-Q delay and GATE capacitance of a latch schematic, from ngspice."""
 
 import argparse
 import math
@@ -39,14 +39,29 @@ WRITE_AT_NS = 5.0
 SETTLE_NS = 2.0
 MARGIN = 0.1
 
-HEADER = """.lib cornerMOSlv.lib mos_tt
+# write energy
+ENERGY_WIDTH_PS = 1000.0
+ENERGY_FROM_NS = 3.9
+ENERGY_SETTLE_NS = 2.0
+QUIET_BEFORE_NS = 0.3
+QUIET_AFTER_NS = 0.2
+ENERGY_MEASURES = ["charge", "quiet_before", "quiet_after"]
+
+# the leakage taken off can be wrong by half the difference of the two quiet currents over the
+# window, and that may be at most this share of the write energy. a share of the leakage itself
+# would refuse sg13g2_dlhq_1, which still draws about 9 nA (30 times its leakage) 2 ns after the pulse at typ
+LEAKAGE_SHARE = 0.01
+
+LOAD_FF = 23.4
+
+HEADER = f""".lib cornerMOSlv.lib mos_tt
 .include cell.spice
 .param supply=1.2
 .temp 25
-vdd vdd 0 {supply}
+vdd vdd 0 {{supply}}
 vss vss 0 0
 xdut q d gate vdd vss cell
-cload q 0 23.4f
+cload q 0 {LOAD_FF}f
 """
 
 # a 161 ps full ramp has the 96.6 ps 20-80 % slew of the kit's liberty index
@@ -184,11 +199,10 @@ def measure_name(node):
 
 # decks
 
-def write_deck(storage, old, new, width_ps):
+def sources(storage, old, new, width_ps):
     edge = EDGE_PS * 1e-3
     rise = WRITE_AT_NS
     fall = rise + width_ps * 1e-3
-    check = fall + SETTLE_NS
     high, low = "{supply}", "0"
 
     # setup pulse, then D turns to the new value while GATE is low, then the write pulse
@@ -201,10 +215,14 @@ def write_deck(storage, old, new, width_ps):
     start = " ".join(f"v({node})={high if level else low}"
                      for node, level in levels(storage, old).items() if node != "q")
 
+    return [f"vd d 0 pwl({pwl(data)})", f"vgate gate 0 pwl({pwl(gate)})", f".ic {start}"]
+
+
+def write_deck(storage, old, new, width_ps):
+    rise = WRITE_AT_NS
+    check = rise + width_ps * 1e-3 + SETTLE_NS
     lines = [f"latch write of {new} over {old}, GATE high {width_ps:.3f} ps", HEADER,
-             f"vd d 0 pwl({pwl(data)})",
-             f"vgate gate 0 pwl({pwl(gate)})",
-             f".ic {start}", "",
+             *sources(storage, old, new, width_ps), "",
              f".tran {STEP_PS:g}p {check + 0.1:.4f}n", ""]
     for node in levels(storage, new):
         name = measure_name(node)
@@ -212,6 +230,50 @@ def write_deck(storage, old, new, width_ps):
         lines.append(f".meas tran end_{name} find v({node}) at={check:.4f}n")
     lines += ["", ".end", ""]
     return "\n".join(lines)
+
+
+def energy_window():
+    """Start and stop of the energy window in ns."""
+    return ENERGY_FROM_NS, WRITE_AT_NS + ENERGY_WIDTH_PS * 1e-3 + ENERGY_SETTLE_NS
+
+
+def energy_deck(storage, new):
+    old = 1 - new
+    start, stop = energy_window()
+    lines = [f"latch write energy of {new} over {old}, GATE high {ENERGY_WIDTH_PS:.0f} ps", HEADER,
+             *sources(storage, old, new, ENERGY_WIDTH_PS), "",
+             f".tran 1p {stop + 0.1:.4f}n", "",
+             f".meas tran charge integ i(vdd) from={start:.4f}n to={stop:.4f}n",
+             f".meas tran quiet_before avg i(vdd) from={start - QUIET_BEFORE_NS:.4f}n to={start:.4f}n",
+             f".meas tran quiet_after avg i(vdd) from={stop - QUIET_AFTER_NS:.4f}n to={stop:.4f}n"]
+    for node in levels(storage, new):
+        lines.append(f".meas tran end_{measure_name(node)} find v({node}) at={stop:.4f}n")
+    lines += ["", ".end", ""]
+    return "\n".join(lines)
+
+
+def write_energy(values, vdd, start_s, stop_s, new):
+    """Supply energy of one write over the window less leakage, in fJ.
+
+    Writing a 1 leaves out the charge that the supply gives to cload as q rises,
+    as the characteriser leaves it out of internal power.
+    """
+    missing = [name for name in ENERGY_MEASURES if name not in values]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+
+    # i(vdd) is negative while the source delivers
+    length = stop_s - start_s
+    before, after = -values["quiet_before"], -values["quiet_after"]
+    leaked = vdd * (before + after) / 2 * length
+    energy = -vdd * values["charge"] - leaked - new * LOAD_FF * 1e-15 * vdd * vdd
+
+    if abs(after - before) / 2 * vdd * length > LEAKAGE_SHARE * abs(energy):
+        raise BenchError(f"supply current {after * 1e9:.4g} nA at the window end against {before * 1e9:.4g} nA "
+                         "before it: the window does not hold exactly one write")
+    if energy < 0:
+        raise BenchError(f"write energy {energy * 1e15:.4g} fJ is negative")
+    return energy * 1e15
 
 
 def pwl(points):
@@ -285,6 +347,22 @@ class Bench:
         except NotHeld as reason:
             return Search(None, None, str(reason))
 
+    def energy(self, target, point, new):
+        """Energy in fJ of writing new over the old value with a GATE pulse of ENERGY_WIDTH_PS."""
+        storage = STORAGE[target.cell]
+        expected = levels(storage, new)
+        names = ENERGY_MEASURES + [f"end_{measure_name(node)}" for node in expected]
+        deck = prepare(energy_deck(storage, new), target.netlist, target.cell, point)
+        run_dir = self.run_root / target.folder / point.name / f"energy{new}"
+        values = self.run(deck, run_dir, names, positive=False)
+        if not settled(values, expected, point.vdd, "end"):
+            raise BenchError(f"{run_dir}: {new} not written by the end of the energy window")
+        start, stop = energy_window()
+        try:
+            return write_energy(values, point.vdd, start * 1e-9, stop * 1e-9, new)
+        except BenchError as error:
+            raise BenchError(f"{run_dir}: {error}") from None
+
     def delay(self, target, point):
         deck = prepare(DELAY_DECK, target.netlist, target.cell, point)
         run_dir = self.run_root / target.folder / point.name / "delay"
@@ -347,6 +425,23 @@ def run_write(bench, targets, points, jobs):
     return good
 
 
+def run_energy(bench, targets, points, jobs):
+    tasks = [(target, point, new) for target in targets for point in points for new in (0, 1)]
+    results = dict(zip(tasks, in_parallel(bench.energy, tasks, jobs)))
+    good = True
+    for target in targets:
+        for point in points:
+            pair = [results[target, point, 0], results[target, point, 1]]
+            label = f"energy {target.folder} {point.describe()}"
+            errors = [result for result in pair if isinstance(result, DelayError)]
+            if errors:
+                print(f"{label}: failed, {errors[0]}")
+                good = False
+                continue
+            print(f"{label}: 0 {pair[0]:.2f} fJ, 1 {pair[1]:.2f} fJ, mean {(pair[0] + pair[1]) / 2:.2f} fJ")
+    return good
+
+
 def run_delay(bench, targets, points, jobs):
     tasks = [(target, point) for point in points for target in targets]
     good = True
@@ -375,7 +470,8 @@ def run_gate(bench, targets, points, jobs):
     return good
 
 
-COMMANDS = {"write": (run_write, ["slow"]), "delay": (run_delay, ["typ", "slow"]), "gate": (run_gate, ["typ"])}
+COMMANDS = {"write": (run_write, ["slow"]), "energy": (run_energy, ["typ"]), "delay": (run_delay, ["typ", "slow"]),
+            "gate": (run_gate, ["typ"])}
 
 
 def main(argv=None):
@@ -383,7 +479,8 @@ def main(argv=None):
     parser.add_argument("command", choices=list(COMMANDS))
     parser.add_argument("cells", nargs="+", metavar="cell")
     parser.add_argument("--corner", action="append", choices=["typ", "slow"],
-                        help="corner of the limits file (default: slow for write, typ and slow for delay, typ for gate)")
+                        help="corner of the limits file (default: slow for write, typ for energy, typ and slow for delay, "
+                             "typ for gate)")
     parser.add_argument("--point", action="append", type=point_from_text, default=[],
                         help="further point PROCESS,VDD,TEMP, for example sf,1.08,-40")
     parser.add_argument("--netlist", help="trial schematic in place of the cell's own (one cell only)")

@@ -1,14 +1,19 @@
 #!/usr/bin/env python3
-"""Sizing sweep of the hardened latches on their schematics."""
+"""Sizing sweep of the hardened latches on their schematics, loaded with the wiring of their layouts."""
 
 import argparse
 import itertools
 import json
+import math
 import os
 import re
+import resource
 import shutil
 import sys
 import threading
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -18,14 +23,18 @@ from latch_bench import Point, Target
 
 from hullguard.char.bench import gather
 from hullguard.char.spice import Counter, load_corners
+from hullguard.layout.__main__ import PLACE_TIMES, SCHEDULE
 from hullguard.layout.netlist import NetlistError, read_cell
-from hullguard.layout.place import D_MIN, Geometry, PlaceError, column_bound, fingers, pair_terms
+from hullguard.layout.place import (D_MIN, Geometry, PlaceError, column_bound, fingers, from_record, pair_terms,
+                                    place, slots)
 from hullguard.layout.template import Template
 from hullguard.strike import Bench as StrikeBench
 from hullguard.strike import StrikeError, critical, read_latch
+from hullguard.wiring import Reach, WiringError, fit, reaches, read_wiring
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN_ROOT = ROOT / "build" / "sim" / "sizing"
+LIMITS = ROOT / "signoff" / "hullguard.limits.toml"
 
 # devices that each factor scales
 GROUPS = {
@@ -42,9 +51,12 @@ GROUPS = {
     },
 }
 
-# the sweep: every combination of these factors on the committed widths; the first sweep (ad98490) also ran
-# gate 1.0 and driver 1.0, where 19 of 24 points did not write, and found no DICE point that wrote in mismatch
-FACTORS = {"storage": (0.7, 1.0, 1.4), "gate": (1.5, 2.0, 3.0), "driver": (1.5, 2.0)}
+# nets loaded with estimated wiring: storage, the transmission gates' input and the GATE buffer outputs
+WIRED = {cell: ["X0", "X1", "X2", "X3", "d_int", "gate_b1", "gate1", "gate_b2", "gate2"] for cell in GROUPS}
+
+# the sweep: factors over the first widths of the study, which the [sizing] table of the cell file relates
+# to its drawn widths; the sweep of 604380c, without wiring, also ran gate 1.5 and found gate 3 best
+FACTORS = {"storage": (0.5, 0.7, 1.0, 1.4), "gate": (2.0, 2.5, 3.0), "driver": (1.5, 2.0, 2.5)}
 
 # the write check: three processes at 1.08 V, cold and hot, both values
 WRITE_POINTS = [Point(f"{process}_1.08V_{temp:g}C", process, 1.08, temp)
@@ -62,8 +74,9 @@ NEAR_BEST = 0.95
 # accepted points tried in mismatch, best first, before the sweep gives up
 CANDIDATES = 4
 
-LEAST_WIDTH_UM = 0.30
+LEAST_WIDTH_NM = 300
 WIDTH = re.compile(r"\bw=([0-9.]+)u\b")
+ENDS = re.compile(r"^\.ends\b", re.IGNORECASE | re.MULTILINE)
 
 
 class SizingError(Exception):
@@ -78,6 +91,10 @@ class Result:
     pairs: dict = field(default_factory=dict)
     delay_ps: tuple | None = None
     sites: int | None = None
+    placed: int | None = None
+    energy_fj: float | None = None
+    loads: dict = field(default_factory=dict)
+    driver_um: tuple | None = None
 
     @property
     def refused(self):
@@ -97,8 +114,42 @@ class Result:
         return self.width_ps is not None and self.width_ps > W_MAX_PS
 
 
-def scaled(text, cell, factors):
-    """The schematic with each group's widths multiplied by its factor, on a 0.01 um grid."""
+@dataclass
+class Calibration:
+    """Wiring coefficients fitted on the last extraction of the drawn cell, and the fit net by net."""
+    coefficients: object
+    rows: list
+    ignored: int
+    capacitors: int
+    drawn: dict
+
+
+def drawn_factors(cell_dir, cell):
+    """Factors over the first widths at which the cell file's schematic is drawn."""
+    path = Path(cell_dir) / f"{cell}.toml"
+    try:
+        table = tomllib.loads(path.read_text()).get("sizing")
+    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: {error}")
+    if not isinstance(table, dict) or sorted(table) != sorted(FACTORS):
+        raise SizingError(f"{path}: [sizing] must give {', '.join(FACTORS)}")
+    if any(not isinstance(value, (int, float)) or value <= 0 for value in table.values()):
+        raise SizingError(f"{path}: a factor of [sizing] is not a positive number")
+    return {group: float(table[group]) for group in FACTORS}
+
+
+def finger_width(width_nm, kind, template):
+    """Width on the 5 nm grid of each of the fewest fingers that the row allows."""
+    limit = template.pmos_max_w if kind == "p" else template.nmos_max_w
+    count = max(1, math.ceil(width_nm / limit))
+    step = 5 * count
+    return max(LEAST_WIDTH_NM, round(width_nm / step) * step)
+
+
+def scaled(text, cell, factors, drawn=None, template=None):
+    """The schematic with each group's widths multiplied by its factor over the drawn one."""
+    template = template or Template()
+    drawn = drawn or {group: 1.0 for group in FACTORS}
     groups = GROUPS[cell]
     devices = {name: group for group, names in groups.items() for name in names}
     seen = set()
@@ -110,8 +161,9 @@ def scaled(text, cell, factors):
             match = WIDTH.search(line)
             if not match:
                 raise SizingError(f"{cell}: {name} has no width")
-            width = max(LEAST_WIDTH_UM, round(float(match.group(1)) * factors[group], 2))
-            line = line[:match.start(1)] + f"{width:.2f}" + line[match.end(1):]
+            kind = "p" if "pmos" in line else "n"
+            width = finger_width(float(match.group(1)) * 1000 * factors[group] / drawn[group], kind, template)
+            line = line[:match.start(1)] + f"{width / 1000:.3f}".rstrip("0").rstrip(".") + line[match.end(1):]
             seen.add(name)
         lines.append(line)
     missing = sorted(set(devices) - seen)
@@ -120,36 +172,58 @@ def scaled(text, cell, factors):
     return "\n".join(lines) + "\n"
 
 
+def wired(text, cell, loads, ground):
+    """The schematic with each loaded net's wiring as one capacitor to ground."""
+    match = ENDS.search(text)
+    if not match:
+        raise SizingError(f"{cell}: the schematic has no .ends")
+    lines = "".join(f"cwire_{net} {net} {ground} {value * 1e15:.4f}f\n" for net, value in loads.items())
+    return text[:match.start()] + lines + text[match.start():]
+
+
+def area_sites(cell, template, limits=LIMITS):
+    """Sites of the area goal of the locked specification."""
+    goals = tomllib.loads(Path(limits).read_text()).get("goal", [])
+    found = [goal["max"] for goal in goals if goal.get("figure") == f"{cell}.area_um2"]
+    if len(found) != 1:
+        raise SizingError(f"{limits}: no single area goal for {cell}")
+    return math.floor(found[0] * 1e6 / (template.site * template.height) + 1e-9)
+
+
 def accepted(results):
     """Points that write at every write point within the bound on W."""
     return [result for result in results if not result.refused and not result.over_bound]
 
 
-def pick(results):
-    """Best accepted point: the highest least pair charge, then the smallest W among those near it."""
+def pick(results, sites=None):
+    """Best accepted point: the highest least pair charge, then the smallest W among those near it.
+
+    A point whose bound is over the area goal's sites is picked only when no point fits."""
     candidates = accepted(results)
     if not candidates:
         raise SizingError(f"no sweep point writes at every write point with W at most {W_MAX_PS:.0f} ps")
+    if sites is not None:
+        candidates = [result for result in candidates if result.sites <= sites] or candidates
     best = max(result.pair_fc for result in candidates)
     near = [result for result in candidates if result.pair_fc >= NEAR_BEST * best]
     return min(near, key=lambda result: (result.width_ps, -result.pair_fc))
 
 
-def ranked(results):
+def ranked(results, sites=None):
     """Accepted points in the order that pick prefers them."""
     remaining = accepted(results)
     order = []
     while remaining:
-        best = pick(remaining)
+        best = pick(remaining, sites)
         order.append(best)
         remaining = [result for result in remaining if result is not best]
     return order
 
 
-def choose(results, mismatch, candidates=CANDIDATES):
+def choose(results, mismatch, candidates=CANDIDATES, sites=None):
     """First of the best accepted points whose mismatch samples all write; None when none of them does."""
     tried = []
-    for result in ranked(results)[:candidates]:
+    for result in ranked(results, sites)[:candidates]:
         samples = mismatch(result)
         tried.append((result, samples))
         if samples["written"] == samples["samples"]:
@@ -177,14 +251,64 @@ def bound_sites(cell_dir, cell):
         raise SizingError(str(error))
 
 
+def layout_of(cell_dir, cell):
+    """Bound, first placement and net reaches of a trial schematic, as the generator's first attempt
+    places it. Runs in a worker process, since the placer holds the interpreter."""
+    template = Template()
+    try:
+        layout = read_cell(cell_dir, cell)
+        capacity = min(SCHEDULE[0][0], slots(template))
+        placement = place(layout, template, capacity=capacity, times=PLACE_TIMES)
+    except (NetlistError, PlaceError) as error:
+        raise SizingError(str(error))
+    found = reaches(placement, template, {layout.power, layout.ground})
+    return {"bound": bound_sites(cell_dir, cell), "sites": placement.sites,
+            "reaches": {net: (reach.terminals, reach.span_nm) for net, reach in found.items()}}
+
+
+def drawn_width(netlist):
+    """Total transistor width of a netlist, in nm."""
+    return sum(round(float(match.group(1)) * 1000) for match in WIDTH.finditer(Path(netlist).read_text()))
+
+
+def calibrate(cell, cell_dir, record, extracted, template, listed=None):
+    """Fit the wiring estimate on the drawn cell's placement record and its extraction."""
+    listed = listed or WIRED[cell]
+    try:
+        layout = read_cell(cell_dir, cell)
+        placement = from_record(json.loads(Path(record).read_text()), layout, template, str(record))
+        wiring = read_wiring(extracted, layout.nets, listed)
+    except FileNotFoundError as error:
+        raise SizingError(f"{error.filename}: not found; the sweep calibrates on the drawn cell's build")
+    except (json.JSONDecodeError, NetlistError, PlaceError, WiringError) as error:
+        raise SizingError(str(error))
+    schematic = sum(device.w_nm for device in layout.transistors)
+    if drawn_width(extracted) != schematic:
+        raise SizingError(f"{extracted}: {drawn_width(extracted)} nm of transistors, not the {schematic} nm of "
+                          f"{cell_dir}/{cell}.spice; the extraction is not of the committed cell")
+    found = reaches(placement, template, {layout.power, layout.ground})
+    rows = [(net, found[net], wiring.totals[net]) for net in listed]
+    coefficients = fit([(reach, value) for _, reach, value in rows])
+    return Calibration(coefficients, rows, wiring.ignored, wiring.capacitors, drawn_factors(cell_dir, cell))
+
+
+def loads_for(cell, found, coefficients):
+    missing = [net for net in WIRED[cell] if net not in found]
+    if missing:
+        raise SizingError(f"{cell}: the placement has no terminal of {', '.join(missing)}")
+    return {net: coefficients.estimate(Reach(*found[net])) for net in WIRED[cell]}
+
+
 class Sweep:
-    def __init__(self, cell, jobs, run_root=RUN_ROOT):
+    def __init__(self, cell, jobs, calibration, run_root=RUN_ROOT):
         self.cell = cell
+        self.jobs = max(jobs, 1)
+        self.calibration = calibration
         self.run_root = Path(run_root).resolve() / cell
-        self.slots = threading.BoundedSemaphore(max(jobs, 1))
+        self.slots = threading.BoundedSemaphore(self.jobs)
         self.counter = Counter()
         self.writes = latch_bench.Bench(self.run_root)
-        corner = load_corners(ROOT / "signoff" / "hullguard.limits.toml")["typ"]
+        corner = load_corners(LIMITS)["typ"]
         self.typ = Point("typ", corner.process, corner.vdd, corner.temp)
         header = self.run_root / "typ.spice"
         header.parent.mkdir(parents=True, exist_ok=True)
@@ -192,6 +316,7 @@ class Sweep:
                           f".param vdd={corner.vdd:g}\n")
         self.strikes = StrikeBench(header, corner.vdd, self.run_root / "strikes", self.counter, self.slots)
         self.source = ROOT / "cells" / cell
+        self.layouts = {}
 
     def folder(self, factors):
         return "_".join(f"{group}{factor:g}" for group, factor in factors.items())
@@ -200,10 +325,25 @@ class Sweep:
         """Trial schematic and cell file in a folder of their own."""
         folder = self.run_root / "schematics" / self.folder(factors)
         folder.mkdir(parents=True, exist_ok=True)
-        text = scaled((self.source / f"{self.cell}.spice").read_text(), self.cell, factors)
+        text = scaled((self.source / f"{self.cell}.spice").read_text(), self.cell, factors, self.calibration.drawn)
         (folder / f"{self.cell}.spice").write_text(text)
         shutil.copy(self.source / f"{self.cell}.toml", folder / f"{self.cell}.toml")
         return folder
+
+    def place_all(self, points):
+        """Place every trial schematic, then write its schematic with the estimated wiring."""
+        folders = [self.netlist(factors) for factors in points]
+        with ProcessPoolExecutor(max_workers=self.jobs) as pool:
+            layouts = list(pool.map(layout_of, folders, [self.cell] * len(folders)))
+        for factors, folder, layout in zip(points, folders, layouts):
+            loads = loads_for(self.cell, layout["reaches"], self.calibration.coefficients)
+            text = (folder / f"{self.cell}.spice").read_text()
+            (folder / "wired.spice").write_text(wired(text, self.cell, loads, "VSS"))
+            self.layouts[self.folder(factors)] = dict(layout, loads=loads)
+
+    def target(self, factors):
+        netlist = self.run_root / "schematics" / self.folder(factors) / "wired.spice"
+        return Target(self.cell, netlist.resolve(), f"{self.cell}.{self.folder(factors)}")
 
     def write(self, target, point, value):
         with self.slots:
@@ -211,23 +351,32 @@ class Sweep:
         # a latch that does not take the old value from the long pulse is refused like one that never writes
         return None if search.untested else search.written
 
+    def energy(self, target):
+        """Mean write energy of both values at the typical corner, in fJ."""
+        def one(value):
+            with self.slots:
+                return self.writes.energy(target, self.typ, value)
+        return sum(gather([lambda: one(1), lambda: one(0)])) / 2
+
     def evaluate(self, factors):
-        folder = self.netlist(factors)
-        netlist = folder / f"{self.cell}.spice"
-        target = Target(self.cell, netlist.resolve(), f"{self.cell}.{self.folder(factors)}")
-        result = Result(dict(factors))
+        target = self.target(factors)
+        layout = self.layouts[self.folder(factors)]
+        result = Result(dict(factors), sites=layout["bound"], placed=layout["sites"], loads=layout["loads"])
+        widths = read_cell(target.netlist.parent, self.cell)
+        driver = {device.name: device.w for device in widths.transistors if device.name in ("XDP2", "XDN2")}
+        result.driver_um = (driver["XDP2"], driver["XDN2"])
         keys = [(point, value) for point in WRITE_POINTS for value in (1, 0)]
         found = gather([(lambda point=point, value=value: self.write(target, point, value)) for point, value in keys])
         result.writes = {(point.name, value): width for (point, value), width in zip(keys, found)}
-        result.sites = bound_sites(folder, self.cell)
         if result.refused:
             return result
 
         with self.slots:
             delays = self.writes.delay(target, self.typ)
         result.delay_ps = (delays["tplh"] * 1e12, delays["tphl"] * 1e12)
+        result.energy_fj = self.energy(target)
 
-        latch = read_latch(self.cell, netlist, {"X0": 1, "X1": 0, "X2": 1, "X3": 0})
+        latch = read_latch(self.cell, target.netlist, {"X0": 1, "X1": 0, "X2": 1, "X3": 0})
         pairs = [(pair, stored) for pair in itertools.combinations(latch.storage, 2) for stored in (1, 0)]
         tag = self.folder(factors)
         charges = gather([(lambda pair=pair, stored=stored: critical(
@@ -243,8 +392,7 @@ class Sweep:
         name, value = worst_skewed(result.writes)
         base = next(point for point in WRITE_POINTS if point.name == name)
         width = MARGIN * result.width_ps
-        target = Target(self.cell, (self.run_root / "schematics" / self.folder(result.factors) /
-                                    f"{self.cell}.spice").resolve(), f"{self.cell}.{self.folder(result.factors)}")
+        target = self.target(result.factors)
 
         def sample(seed):
             point = Point(f"{name}_mismatch_{seed}", f"{base.process}_mismatch", base.vdd, base.temp, seed)
@@ -272,27 +420,57 @@ def point_from_text(text):
     return dict(zip(FACTORS, values))
 
 
-def try_each(results, mismatch):
+def try_each(results, mismatch, sites=None):
     """Every accepted point in mismatch, in the order that pick prefers them; nothing is chosen."""
-    return None, [(result, mismatch(result)) for result in ranked(results)]
+    return None, [(result, mismatch(result)) for result in ranked(results, sites)]
 
 
-def table(results, chosen, kit_delay):
-    lines = ["| storage | gate | driver | W (ps) | slowest write | least pair (fC) | D-Q rise/fall (ps) | "
-             "beside the kit | sites (bound) |", "|---|---|---|---|---|---|---|---|---|"]
+def calibration_table(calibration):
+    coefficients = calibration.coefficients
+    lines = [f"The estimate is {coefficients.per_terminal * 1e15:.3f} fF per terminal and "
+             f"{coefficients.per_um * 1e15:.3f} fF per um of span, fitted by least squares on the "
+             f"{coefficients.nets} nets below. The extraction holds {calibration.capacitors} capacitors, of "
+             f"which {calibration.ignored} touch a net outside the cell and are left out.", "",
+             "| net | terminals | span (um) | extracted (fF) | estimate (fF) | estimate / extracted |",
+             "|---|---|---|---|---|---|"]
+    for net, reach, value in calibration.rows:
+        estimate = coefficients.estimate(reach)
+        lines.append(f"| {net} | {reach.terminals} | {reach.span_um:.3f} | {value * 1e15:.2f} | "
+                     f"{estimate * 1e15:.2f} | {estimate / value:.2f} |")
+    total = sum(value for _, _, value in calibration.rows)
+    estimated = sum(coefficients.estimate(reach) for _, reach, _ in calibration.rows)
+    lines.append(f"| all | | | {total * 1e15:.2f} | {estimated * 1e15:.2f} | {estimated / total:.2f} |")
+    return lines
+
+
+def table(results, chosen, kit):
+    lines = ["| storage | gate | driver | D driver P/N (um) | wiring (fF) | W (ps) | slowest write | least pair (fC) | "
+             "D-Q rise/fall (ps) | beside the kit | write energy (fJ) | beside the kit | sites (bound) | "
+             "sites (placed) |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         factors = " | ".join(f"{result.factors[group]:g}" for group in FACTORS)
+        driver = f"{result.driver_um[0]:g}/{result.driver_um[1]:g}"
+        wiring = f"{sum(result.loads.values()) * 1e15:.1f}"
+        sites = f"{result.sites} | {result.placed}"
         mark = " (chosen)" if result is chosen else f" (over {W_MAX_PS:.0f})" if result.over_bound else ""
         if result.refused:
-            lines.append(f"| {factors} | refused | no write at {', '.join(result.refused)} | | | | "
-                         f"{result.sites} |")
+            lines.append(f"| {factors} | {driver} | {wiring} | refused | no write at {', '.join(result.refused)} | "
+                         f"| | | | | {sites} |")
             continue
         slowest = max(result.writes, key=lambda key: result.writes[key])
         rise, fall = result.delay_ps
-        lines.append(f"| {factors} | {result.width_ps:.0f}{mark} | {slowest[0]}, writing {slowest[1]}, "
-                     f"{result.writes[slowest]:.0f} ps | {result.pair_fc:.2f} | {rise:.0f}/{fall:.0f} | "
-                     f"{rise / kit_delay[0]:.2f}/{fall / kit_delay[1]:.2f} | {result.sites} |")
+        lines.append(f"| {factors} | {driver} | {wiring} | {result.width_ps:.0f}{mark} | {slowest[0]}, writing "
+                     f"{slowest[1]}, {result.writes[slowest]:.0f} ps | {result.pair_fc:.2f} | {rise:.0f}/{fall:.0f} | "
+                     f"{rise / kit['delay_ps'][0]:.2f}/{fall / kit['delay_ps'][1]:.2f} | {result.energy_fj:.1f} | "
+                     f"{result.energy_fj / kit['energy_fj']:.2f} | {sites} |")
     return lines
+
+
+def kit_figures(bench, netlist, point):
+    target = latch_bench.targets_for([latch_bench.KIT_LATCH], netlist)[0]
+    delay = bench.delay(target, point)
+    energy = gather([lambda: bench.energy(target, point, 1), lambda: bench.energy(target, point, 0)])
+    return {"delay_ps": (delay["tplh"] * 1e12, delay["tphl"] * 1e12), "energy_fj": sum(energy) / 2}
 
 
 def main(argv=None):
@@ -302,26 +480,49 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run, named in the report")
     parser.add_argument("--record", default=str(RUN_ROOT / "sizing.json"))
     parser.add_argument("--runs", default=str(RUN_ROOT), help="folder of the ngspice runs")
+    parser.add_argument("--build", default=str(ROOT / "build"), help="build folder of the drawn cells")
     parser.add_argument("--point", action="append", type=point_from_text,
                         help="STORAGE,GATE,DRIVER: only these points, each accepted one tried in mismatch")
     arguments = parser.parse_args(argv)
 
+    started = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    build = Path(arguments.build)
+    template = Template()
     lines = [f"<!-- generated by tools/sizing.py, run {arguments.run} -->", "", "# Sizing sweep", "",
              f"Run: {arguments.run}.", "",
+             "Factors multiply the first widths of the study, and the [sizing] table of each cell file gives "
+             "the factors of its schematic. Every storage node, d_int and GATE buffer output of a point carries "
+             "a capacitor to VSS, estimated from the terminals and span of that net in the point's own first "
+             "placement, with coefficients fitted on the last extraction of the drawn cell. "
              f"A point is refused when a write point wrote nothing within {latch_bench.HIGH_PS:.0f} ps, and listed "
-             f"but never picked when W is over {W_MAX_PS:.0f} ps. Factors multiply the widths of "
-             f"cells/CELL/CELL.spice at the run.", ""]
+             f"but never picked when W is over {W_MAX_PS:.0f} ps. A point whose bound is over the sites of its area "
+             "goal is picked only when no point fits. Delay and write energy are at the typical corner, beside "
+             f"{latch_bench.KIT_LATCH} extracted.", ""]
     record = {}
     try:
-        kit = latch_bench.targets_for([latch_bench.KIT_LATCH])[0]
+        kit = kit_figures(latch_bench.Bench(Path(arguments.runs) / "kit"),
+                          build / "extracted" / f"{latch_bench.KIT_LATCH}.spice", corner_point())
+        lines += [f"{latch_bench.KIT_LATCH} extracted: D-Q {kit['delay_ps'][0]:.0f}/{kit['delay_ps'][1]:.0f} ps, "
+                  f"write energy {kit['energy_fj']:.1f} fJ.", ""]
         for cell in arguments.cells:
-            sweep = Sweep(cell, arguments.jobs, arguments.runs)
-            kit_delay = sweep.writes.delay(kit, sweep.typ)
-            kit_delay = (kit_delay["tplh"] * 1e12, kit_delay["tphl"] * 1e12)
+            calibration = calibrate(cell, ROOT / "cells" / cell, build / "place" / f"{cell}.json",
+                                    build / "extracted" / f"{cell}.spice", template)
+            sweep = Sweep(cell, arguments.jobs, calibration, arguments.runs)
+            sites = area_sites(cell, template)
             points = arguments.point or sweep_points()
+            sweep.place_all(points)
             results = gather([(lambda factors=factors: sweep.evaluate(factors)) for factors in points])
-            chosen, tried = (try_each if arguments.point else choose)(results, sweep.mismatch)
-            lines += [f"## {cell}", ""] + table(results, chosen, kit_delay) + [""]
+            if arguments.point:
+                chosen, tried = try_each(results, sweep.mismatch, sites)
+            else:
+                chosen, tried = choose(results, sweep.mismatch, sites=sites)
+            drawn = ", ".join(f"{group} {factor:g}" for group, factor in calibration.drawn.items())
+            lines += [f"## {cell}", "", "### Wiring estimate", "",
+                      f"Fitted on build/extracted/{cell}.spice and build/place/{cell}.json of the drawn cell "
+                      f"({drawn}).", ""] + calibration_table(calibration) + [""]
+            lines += ["### Points", "", f"The area goal allows {sites} sites.", ""]
+            lines += table(results, chosen, kit) + [""]
             lines += ["| storage | gate | driver | mismatch point | value | 0.8 W (ps) | samples written |",
                       "|---|---|---|---|---|---|---|"]
             for result, samples in tried:
@@ -336,24 +537,38 @@ def main(argv=None):
                 lines.append(f"No point is chosen: none of the {len(tried)} best accepted points wrote in every "
                              f"mismatch sample.")
             else:
+                slowest = max(chosen.writes, key=lambda key: chosen.writes[key])
                 lines.append(f"Chosen: storage {chosen.factors['storage']:g}, gate {chosen.factors['gate']:g}, "
-                             f"driver {chosen.factors['driver']:g} times the committed widths, W = "
-                             f"{chosen.width_ps:.0f} ps.")
-            lines.append(f"{sweep.counter.runs + sweep.writes.runs} ngspice runs.")
+                             f"driver {chosen.factors['driver']:g} times the first widths, W = "
+                             f"{chosen.width_ps:.0f} ps, predicted slowest write {chosen.writes[slowest]:.0f} ps "
+                             f"({slowest[0]}, writing {slowest[1]}).")
+            lines.append(f"{sweep.counter.runs + sweep.writes.runs} ngspice runs and {len(points)} placements.")
             lines.append("")
             record[cell] = {"results": [{"factors": r.factors, "writes": {f"{k[0]} {k[1]}": v for k, v in r.writes.items()},
-                                         "pairs": r.pairs, "delay_ps": r.delay_ps, "sites": r.sites} for r in results],
+                                         "pairs": r.pairs, "delay_ps": r.delay_ps, "energy_fj": r.energy_fj,
+                                         "sites": r.sites, "placed": r.placed, "driver_um": r.driver_um,
+                                         "loads_fF": {net: value * 1e15 for net, value in r.loads.items()}}
+                                        for r in results],
                             "chosen": chosen.factors if chosen else None,
                             "width_ps": chosen.width_ps if chosen else None,
                             "mismatch": [{"factors": r.factors, **samples} for r, samples in tried],
-                            "kit_delay_ps": kit_delay}
+                            "kit": kit}
     except (SizingError, StrikeError, latch_bench.DelayError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    lines += [f"The run took {(time.monotonic() - started) / 60:.1f} min on {arguments.jobs} jobs and "
+              f"{cpu / 60:.0f} core-minutes of ngspice and placement.", ""]
     Path(arguments.record).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.record).write_text(json.dumps(record, indent=1) + "\n")
     sys.stdout.write("\n".join(lines) + "\n")
     return 0
+
+
+def corner_point():
+    corner = load_corners(LIMITS)["typ"]
+    return Point("typ", corner.process, corner.vdd, corner.temp)
 
 
 if __name__ == "__main__":
