@@ -298,6 +298,21 @@ def test_dice_latch_write_energy(tmp_path, capsys):
         assert latch_bench.settled(values, expected, 1.2, "end")
 
 
+def test_write_energy_against_a_finer_step(tmp_path):
+    # a second run at half the time step must agree within 1 %
+    bench = latch_bench.Bench(tmp_path)
+    target = latch_bench.targets_for(["hg_dice_1"])[0]
+    point = latch_bench.corner_points(["typ"])[0]
+    coarse = bench.energy(target, point, 1)
+
+    storage = latch_bench.STORAGE["hg_dice_1"]
+    deck = latch_bench.prepare(latch_bench.energy_deck(storage, 1, step_ps=0.5), target.netlist, "hg_dice_1", point)
+    values = bench.run(deck, tmp_path / "fine", latch_bench.ENERGY_MEASURES, positive=False)
+    start, stop = latch_bench.energy_window()
+    fine = latch_bench.write_energy(values, point.vdd, start * 1e-9, stop * 1e-9, 1)
+    assert coarse == pytest.approx(fine, rel=0.01)
+
+
 # voltages and charges
 
 def test_levels_may_be_zero_or_negative():

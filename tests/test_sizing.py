@@ -73,8 +73,22 @@ def test_scaled_widths_on_the_grid():
     text = scaled((ROOT / "cells" / "hg_dice_1" / "hg_dice_1.spice").read_text(), "hg_dice_1",
                   {"storage": 1.4, "gate": 1.0, "driver": 1.5})
     assert "XP0 X0 X3 VDD VDD sg13_lv_pmos w=0.91u" in text
-    assert "XDP2 d_int d_n VDD VDD sg13_lv_pmos w=6.72u" in text
-    assert "XT1P X0 gate_b1 d_int VDD sg13_lv_pmos w=2.24u" in text
+    assert "XDP2 d_int d_n VDD VDD sg13_lv_pmos w=3.36u" in text
+    assert "XT1P X0 gate_b1 d_int VDD sg13_lv_pmos w=1.12u" in text
+
+
+@pytest.mark.parametrize("cell", sorted(sizing.GROUPS))
+def test_committed_schematic_is_at_its_factors(cell):
+    folder = ROOT / "cells" / cell
+    sizing.check_drawn((folder / f"{cell}.spice").read_text(), cell, sizing.drawn_factors(folder, cell))
+
+
+def test_schematic_off_its_factors_fails():
+    folder = ROOT / "cells" / "hg_dice_1"
+    text = (folder / "hg_dice_1.spice").read_text().replace("XT1N X0 gate1 d_int VSS sg13_lv_nmos w=1.70u",
+                                                            "XT1N X0 gate1 d_int VSS sg13_lv_nmos w=1.75u")
+    with pytest.raises(SizingError, match="1.75u"):
+        sizing.check_drawn(text, "hg_dice_1", sizing.drawn_factors(folder, "hg_dice_1"))
 
 
 def test_scaled_schematic_without_a_device_fails():
@@ -179,13 +193,14 @@ def test_area_goal_missing_fails(tmp_path):
         sizing.area_sites("hg_dice_1", Template(), limits)
 
 
-def test_scaled_from_the_drawn_factors():
-    # the committed transmission gates are twice the first ones, so gate 3 is 1.5 times them
+def test_scaled_from_the_first_widths():
+    # the first transmission gates are 0.85 and 1.12 um, so gate 3 gives three 0.85 um and three 1.12 um fingers
     text = scaled((ROOT / "cells" / "hg_dice_1" / "hg_dice_1.spice").read_text(), "hg_dice_1",
-                  {"storage": 1.0, "gate": 3.0, "driver": 2.0}, {"storage": 1.0, "gate": 2.0, "driver": 2.0})
+                  {"storage": 0.5, "gate": 3.0, "driver": 2.0})
     assert "XT1N X0 gate1 d_int VSS sg13_lv_nmos w=2.55u" in text
     assert "XT1P X0 gate_b1 d_int VDD sg13_lv_pmos w=3.36u" in text
     assert "XDP2 d_int d_n VDD VDD sg13_lv_pmos w=4.48u" in text
+    assert "XN0 X0 X1 VSS VSS sg13_lv_nmos w=0.30u" in text
 
 
 @pytest.mark.parametrize("width, kind, expected", [(2125, "n", 2130), (2120, "n", 2115), (1275, "n", 1280),
@@ -254,3 +269,13 @@ def test_calibration_without_a_placement_record_fails(tmp_path):
     with pytest.raises(SizingError, match="not found"):
         sizing.calibrate("hg_dice_1", ROOT / "cells" / "hg_dice_1", tmp_path / "none.json",
                          tmp_path / "none.spice", Template())
+
+
+def test_calibration_table_net_by_net():
+    from hullguard.wiring import Coefficients, Reach
+    rows = [("X0", Reach(4, 2000), 2.0e-15), ("d_int", Reach(8, 4000), 5.0e-15)]
+    calibration = sizing.Calibration(Coefficients(0.25e-15, 0.5e-15, 2), rows, 0, 2,
+                                     {"storage": 1.0, "gate": 2.0, "driver": 2.0})
+    lines = sizing.calibration_table(calibration)
+    assert lines[-3] == "| X0 | 4 | 2.000 | 2.00 | 2.00 | 1.00 |"
+    assert lines[-1] == "| all | | | 7.00 | 6.00 | 0.86 |"

@@ -23,10 +23,12 @@ from latch_bench import Point, Target
 
 from hullguard.char.bench import gather
 from hullguard.char.spice import Counter, load_corners
-from hullguard.layout.__main__ import PLACE_TIMES, SCHEDULE
+from hullguard.layout.__main__ import build as build_cell
+from hullguard.layout.grid import GridError
+from hullguard.layout.lef import LefError
 from hullguard.layout.netlist import NetlistError, read_cell
-from hullguard.layout.place import (D_MIN, Geometry, PlaceError, column_bound, fingers, from_record, pair_terms,
-                                    place, slots)
+from hullguard.layout.place import D_MIN, Geometry, PlaceError, column_bound, fingers, from_record, pair_terms
+from hullguard.layout.route import RouteError
 from hullguard.layout.template import Template
 from hullguard.strike import Bench as StrikeBench
 from hullguard.strike import StrikeError, critical, read_latch
@@ -54,8 +56,13 @@ GROUPS = {
 # nets loaded with estimated wiring: storage, the transmission gates' input and the GATE buffer outputs
 WIRED = {cell: ["X0", "X1", "X2", "X3", "d_int", "gate_b1", "gate1", "gate_b2", "gate2"] for cell in GROUPS}
 
-# the sweep: factors over the first widths of the study, which the [sizing] table of the cell file relates
-# to its drawn widths; the sweep of 604380c, without wiring, also ran gate 1.5 and found gate 3 best
+# first widths of the study in nm, by group and device kind, which every factor multiplies
+FIRST = {
+    "hg_dice_1": {"storage": {"p": 650, "n": 340}, "gate": {"p": 1120, "n": 850}, "driver": {"p": 2240, "n": 850}},
+    "hg_lihl_1": {"storage": {"p": 840, "n": 420}, "gate": {"p": 3000, "n": 1500}, "driver": {"p": 2240, "n": 1480}},
+}
+
+# the sweep; that of 604380c, without wiring, also ran gate 1.5 and found gate 3 best
 FACTORS = {"storage": (0.5, 0.7, 1.0, 1.4), "gate": (2.0, 2.5, 3.0), "driver": (1.5, 2.0, 2.5)}
 
 # the write check: three processes at 1.08 V, cold and hot, both values
@@ -92,6 +99,7 @@ class Result:
     delay_ps: tuple | None = None
     sites: int | None = None
     placed: int | None = None
+    routed: bool | None = None
     energy_fj: float | None = None
     loads: dict = field(default_factory=dict)
     driver_um: tuple | None = None
@@ -146,10 +154,9 @@ def finger_width(width_nm, kind, template):
     return max(LEAST_WIDTH_NM, round(width_nm / step) * step)
 
 
-def scaled(text, cell, factors, drawn=None, template=None):
-    """The schematic with each group's widths multiplied by its factor over the drawn one."""
+def scaled(text, cell, factors, template=None):
+    """The schematic with each group's devices at the first widths times the group's factor."""
     template = template or Template()
-    drawn = drawn or {group: 1.0 for group in FACTORS}
     groups = GROUPS[cell]
     devices = {name: group for group, names in groups.items() for name in names}
     seen = set()
@@ -162,14 +169,25 @@ def scaled(text, cell, factors, drawn=None, template=None):
             if not match:
                 raise SizingError(f"{cell}: {name} has no width")
             kind = "p" if "pmos" in line else "n"
-            width = finger_width(float(match.group(1)) * 1000 * factors[group] / drawn[group], kind, template)
-            line = line[:match.start(1)] + f"{width / 1000:.3f}".rstrip("0").rstrip(".") + line[match.end(1):]
+            width = finger_width(FIRST[cell][group][kind] * factors[group], kind, template)
+            text_width = f"{width / 1000:.3f}"
+            line = line[:match.start(1)] + (text_width[:-1] if text_width.endswith("0") else text_width) + \
+                line[match.end(1):]
             seen.add(name)
         lines.append(line)
     missing = sorted(set(devices) - seen)
     if missing:
         raise SizingError(f"{cell}: the schematic has no {', '.join(missing)}")
     return "\n".join(lines) + "\n"
+
+
+def check_drawn(text, cell, drawn):
+    """The committed schematic must hold the widths of the factors that its cell file gives."""
+    expected = WIDTH.findall(scaled(text, cell, drawn))
+    found = WIDTH.findall(text)
+    changed = [f"{old}u" for old, new in zip(found, expected) if round(float(old) * 1000) != round(float(new) * 1000)]
+    if changed:
+        raise SizingError(f"{cell}: the schematic is not drawn at its [sizing] factors ({', '.join(changed)})")
 
 
 def wired(text, cell, loads, ground):
@@ -252,17 +270,25 @@ def bound_sites(cell_dir, cell):
 
 
 def layout_of(cell_dir, cell):
-    """Bound, first placement and net reaches of a trial schematic, as the generator's first attempt
-    places it. Runs in a worker process, since the placer holds the interpreter."""
+    """Bound, sites and net reaches of a trial schematic as the generator draws it, or as its first
+    placement lies when no attempt routes. Runs in a worker process, since the generator holds the
+    interpreter."""
     template = Template()
+    cell_dir = Path(cell_dir)
+    out = cell_dir / "build"
     try:
         layout = read_cell(cell_dir, cell)
-        capacity = min(SCHEDULE[0][0], slots(template))
-        placement = place(layout, template, capacity=capacity, times=PLACE_TIMES)
-    except (NetlistError, PlaceError) as error:
-        raise SizingError(str(error))
+        try:
+            record = build_cell(cell, cells=cell_dir.parent, out=out, lef=out / "lef")
+            routed = True
+        except RouteError:
+            record = json.loads((out / "place" / f"{cell}.json").read_text())
+            routed = False
+        placement = from_record(record, layout, template, str(out / "place" / f"{cell}.json"))
+    except (NetlistError, PlaceError, GridError, LefError, RouteError, FileNotFoundError) as error:
+        raise SizingError(f"{cell_dir}: {error}")
     found = reaches(placement, template, {layout.power, layout.ground})
-    return {"bound": bound_sites(cell_dir, cell), "sites": placement.sites,
+    return {"bound": bound_sites(cell_dir, cell), "sites": placement.sites, "routed": routed,
             "reaches": {net: (reach.terminals, reach.span_nm) for net, reach in found.items()}}
 
 
@@ -289,7 +315,10 @@ def calibrate(cell, cell_dir, record, extracted, template, listed=None):
     found = reaches(placement, template, {layout.power, layout.ground})
     rows = [(net, found[net], wiring.totals[net]) for net in listed]
     coefficients = fit([(reach, value) for _, reach, value in rows])
-    return Calibration(coefficients, rows, wiring.ignored, wiring.capacitors, drawn_factors(cell_dir, cell))
+    drawn = drawn_factors(cell_dir, cell)
+    if cell in FIRST:
+        check_drawn((Path(cell_dir) / f"{cell}.spice").read_text(), cell, drawn)
+    return Calibration(coefficients, rows, wiring.ignored, wiring.capacitors, drawn)
 
 
 def loads_for(cell, found, coefficients):
@@ -323,9 +352,9 @@ class Sweep:
 
     def netlist(self, factors):
         """Trial schematic and cell file in a folder of their own."""
-        folder = self.run_root / "schematics" / self.folder(factors)
+        folder = self.run_root / "schematics" / self.folder(factors) / self.cell
         folder.mkdir(parents=True, exist_ok=True)
-        text = scaled((self.source / f"{self.cell}.spice").read_text(), self.cell, factors, self.calibration.drawn)
+        text = scaled((self.source / f"{self.cell}.spice").read_text(), self.cell, factors)
         (folder / f"{self.cell}.spice").write_text(text)
         shutil.copy(self.source / f"{self.cell}.toml", folder / f"{self.cell}.toml")
         return folder
@@ -342,7 +371,7 @@ class Sweep:
             self.layouts[self.folder(factors)] = dict(layout, loads=loads)
 
     def target(self, factors):
-        netlist = self.run_root / "schematics" / self.folder(factors) / "wired.spice"
+        netlist = self.run_root / "schematics" / self.folder(factors) / self.cell / "wired.spice"
         return Target(self.cell, netlist.resolve(), f"{self.cell}.{self.folder(factors)}")
 
     def write(self, target, point, value):
@@ -361,7 +390,8 @@ class Sweep:
     def evaluate(self, factors):
         target = self.target(factors)
         layout = self.layouts[self.folder(factors)]
-        result = Result(dict(factors), sites=layout["bound"], placed=layout["sites"], loads=layout["loads"])
+        result = Result(dict(factors), sites=layout["bound"], placed=layout["sites"], routed=layout["routed"],
+                        loads=layout["loads"])
         widths = read_cell(target.netlist.parent, self.cell)
         driver = {device.name: device.w for device in widths.transistors if device.name in ("XDP2", "XDN2")}
         result.driver_um = (driver["XDP2"], driver["XDN2"])
@@ -446,12 +476,12 @@ def calibration_table(calibration):
 def table(results, chosen, kit):
     lines = ["| storage | gate | driver | D driver P/N (um) | wiring (fF) | W (ps) | slowest write | least pair (fC) | "
              "D-Q rise/fall (ps) | beside the kit | write energy (fJ) | beside the kit | sites (bound) | "
-             "sites (placed) |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "sites (drawn) |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         factors = " | ".join(f"{result.factors[group]:g}" for group in FACTORS)
         driver = f"{result.driver_um[0]:g}/{result.driver_um[1]:g}"
         wiring = f"{sum(result.loads.values()) * 1e15:.1f}"
-        sites = f"{result.sites} | {result.placed}"
+        sites = f"{result.sites} | {result.placed}" + ("" if result.routed else ", no route")
         mark = " (chosen)" if result is chosen else f" (over {W_MAX_PS:.0f})" if result.over_bound else ""
         if result.refused:
             lines.append(f"| {factors} | {driver} | {wiring} | refused | no write at {', '.join(result.refused)} | "
@@ -491,10 +521,11 @@ def main(argv=None):
     template = Template()
     lines = [f"<!-- generated by tools/sizing.py, run {arguments.run} -->", "", "# Sizing sweep", "",
              f"Run: {arguments.run}.", "",
-             "Factors multiply the first widths of the study, and the [sizing] table of each cell file gives "
-             "the factors of its schematic. Every storage node, d_int and GATE buffer output of a point carries "
-             "a capacitor to VSS, estimated from the terminals and span of that net in the point's own first "
-             "placement, with coefficients fitted on the last extraction of the drawn cell. "
+             "Factors multiply the first widths of the study (tools/sizing.py, FIRST), and the [sizing] table of "
+             "each cell file gives the factors of its schematic. Every storage node, d_int and GATE buffer output of a point carries "
+             "a capacitor to VSS, estimated from the terminals and span of that net in the point's own layout as "
+             "the generator draws it (its first placement when no attempt routes), with coefficients fitted on "
+             "the last extraction of the drawn cell. "
              f"A point is refused when a write point wrote nothing within {latch_bench.HIGH_PS:.0f} ps, and listed "
              f"but never picked when W is over {W_MAX_PS:.0f} ps. A point whose bound is over the sites of its area "
              "goal is picked only when no point fits. Delay and write energy are at the typical corner, beside "
@@ -546,7 +577,7 @@ def main(argv=None):
             lines.append("")
             record[cell] = {"results": [{"factors": r.factors, "writes": {f"{k[0]} {k[1]}": v for k, v in r.writes.items()},
                                          "pairs": r.pairs, "delay_ps": r.delay_ps, "energy_fj": r.energy_fj,
-                                         "sites": r.sites, "placed": r.placed, "driver_um": r.driver_um,
+                                         "sites": r.sites, "placed": r.placed, "routed": r.routed, "driver_um": r.driver_um,
                                          "loads_fF": {net: value * 1e15 for net, value in r.loads.items()}}
                                         for r in results],
                             "chosen": chosen.factors if chosen else None,

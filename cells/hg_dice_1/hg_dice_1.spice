@@ -16,14 +16,14 @@ XT1N X0 gate1 d_int VSS sg13_lv_nmos w=1.70u l=0.13u ng=1 m=1
 XT1P X0 gate_b1 d_int VDD sg13_lv_pmos w=2.24u l=0.13u ng=1 m=1
 XT2N X2 gate2 d_int VSS sg13_lv_nmos w=1.70u l=0.13u ng=1 m=1
 XT2P X2 gate_b2 d_int VDD sg13_lv_pmos w=2.24u l=0.13u ng=1 m=1
-XP0 X0 X3 VDD VDD sg13_lv_pmos w=0.65u l=0.13u ng=1 m=1
-XN0 X0 X1 VSS VSS sg13_lv_nmos w=0.34u l=0.13u ng=1 m=1
-XP1 X1 X0 VDD VDD sg13_lv_pmos w=0.65u l=0.13u ng=1 m=1
-XN1 X1 X2 VSS VSS sg13_lv_nmos w=0.34u l=0.13u ng=1 m=1
-XP2 X2 X1 VDD VDD sg13_lv_pmos w=0.65u l=0.13u ng=1 m=1
-XN2 X2 X3 VSS VSS sg13_lv_nmos w=0.34u l=0.13u ng=1 m=1
-XP3 X3 X2 VDD VDD sg13_lv_pmos w=0.65u l=0.13u ng=1 m=1
-XN3 X3 X0 VSS VSS sg13_lv_nmos w=0.34u l=0.13u ng=1 m=1
+XP0 X0 X3 VDD VDD sg13_lv_pmos w=0.455u l=0.13u ng=1 m=1
+XN0 X0 X1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XP1 X1 X0 VDD VDD sg13_lv_pmos w=0.455u l=0.13u ng=1 m=1
+XN1 X1 X2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XP2 X2 X1 VDD VDD sg13_lv_pmos w=0.455u l=0.13u ng=1 m=1
+XN2 X2 X3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XP3 X3 X2 VDD VDD sg13_lv_pmos w=0.455u l=0.13u ng=1 m=1
+XN3 X3 X0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XQP Q X1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XQN Q X1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 .ends
