@@ -41,6 +41,7 @@ MARGIN = 0.1
 
 # write energy
 ENERGY_WIDTH_PS = 1000.0
+ENERGY_STEP_PS = 1.0
 ENERGY_FROM_NS = 3.9
 ENERGY_SETTLE_NS = 2.0
 QUIET_BEFORE_NS = 0.3
@@ -237,12 +238,12 @@ def energy_window():
     return ENERGY_FROM_NS, WRITE_AT_NS + ENERGY_WIDTH_PS * 1e-3 + ENERGY_SETTLE_NS
 
 
-def energy_deck(storage, new):
+def energy_deck(storage, new, step_ps=ENERGY_STEP_PS):
     old = 1 - new
     start, stop = energy_window()
     lines = [f"latch write energy of {new} over {old}, GATE high {ENERGY_WIDTH_PS:.0f} ps", HEADER,
              *sources(storage, old, new, ENERGY_WIDTH_PS), "",
-             f".tran 1p {stop + 0.1:.4f}n", "",
+             f".tran {step_ps:g}p {stop + 0.1:.4f}n", "",
              f".meas tran charge integ i(vdd) from={start:.4f}n to={stop:.4f}n",
              f".meas tran quiet_before avg i(vdd) from={start - QUIET_BEFORE_NS:.4f}n to={start:.4f}n",
              f".meas tran quiet_after avg i(vdd) from={stop - QUIET_AFTER_NS:.4f}n to={stop:.4f}n"]
