@@ -23,11 +23,13 @@ from latch_bench import Point, Target
 
 from hullguard.char.bench import gather
 from hullguard.char.spice import Counter, load_corners
+from hullguard.layout.__main__ import PLACE_TIMES, SCHEDULE
 from hullguard.layout.__main__ import build as build_cell
 from hullguard.layout.grid import GridError
 from hullguard.layout.lef import LefError
 from hullguard.layout.netlist import NetlistError, read_cell
-from hullguard.layout.place import D_MIN, Geometry, PlaceError, column_bound, fingers, from_record, pair_terms
+from hullguard.layout.place import (D_MIN, Geometry, PlaceError, column_bound, fingers, from_record, pair_terms,
+                                    place, slots)
 from hullguard.layout.route import RouteError
 from hullguard.layout.template import Template
 from hullguard.strike import Bench as StrikeBench
@@ -270,9 +272,9 @@ def bound_sites(cell_dir, cell):
 
 
 def layout_of(cell_dir, cell):
-    """Bound, sites and net reaches of a trial schematic as the generator draws it, or as its first
-    placement lies when no attempt routes. Runs in a worker process, since the generator holds the
-    interpreter."""
+    """Bound, sites and net reaches of a trial schematic as the generator draws it, or as the generator's
+    first placement lies when the generator gives up. Runs in a worker process, since the generator holds
+    the interpreter."""
     template = Template()
     cell_dir = Path(cell_dir)
     out = cell_dir / "build"
@@ -280,12 +282,14 @@ def layout_of(cell_dir, cell):
         layout = read_cell(cell_dir, cell)
         try:
             record = build_cell(cell, cells=cell_dir.parent, out=out, lef=out / "lef")
+            placement = from_record(record, layout, template, str(out / "place" / f"{cell}.json"))
             routed = True
-        except RouteError:
-            record = json.loads((out / "place" / f"{cell}.json").read_text())
+        except (RouteError, PlaceError):
+            # a later attempt's placement can fail as well as its route
+            capacity = min(SCHEDULE[0][0], slots(template))
+            placement = place(layout, template, capacity=capacity, times=PLACE_TIMES)
             routed = False
-        placement = from_record(record, layout, template, str(out / "place" / f"{cell}.json"))
-    except (NetlistError, PlaceError, GridError, LefError, RouteError, FileNotFoundError) as error:
+    except (NetlistError, PlaceError, GridError, LefError, RouteError) as error:
         raise SizingError(f"{cell_dir}: {error}")
     found = reaches(placement, template, {layout.power, layout.ground})
     return {"bound": bound_sites(cell_dir, cell), "sites": placement.sites, "routed": routed,
@@ -524,7 +528,7 @@ def main(argv=None):
              "Factors multiply the first widths of the study (tools/sizing.py, FIRST), and the [sizing] table of "
              "each cell file gives the factors of its schematic. Every storage node, d_int and GATE buffer output of a point carries "
              "a capacitor to VSS, estimated from the terminals and span of that net in the point's own layout as "
-             "the generator draws it (its first placement when no attempt routes), with coefficients fitted on "
+             "the generator draws it (its first placement when the generator gives up), with coefficients fitted on "
              "the last extraction of the drawn cell. "
              f"A point is refused when a write point wrote nothing within {latch_bench.HIGH_PS:.0f} ps, and listed "
              f"but never picked when W is over {W_MAX_PS:.0f} ps. A point whose bound is over the sites of its area "
