@@ -227,7 +227,7 @@ def test_cell_file_without_sizing_table_fails(tmp_path):
         sizing.drawn_factors(tmp_path, "hg_dice_1")
 
 
-def inverter_build(tmp_path, width):
+def inverter_build(tmp_path, width, routed=True):
     """hg_case_inv1 with a [sizing] table, its placement record and an extraction of the given NMOS width."""
     import json
     import shutil
@@ -241,7 +241,7 @@ def inverter_build(tmp_path, width):
         toml.write("\n[sizing]\nstorage = 1.0\ngate = 1.0\ndriver = 1.0\n")
     placement = place(read_cell(folder), template, d_min=0, pairs=[])
     record = tmp_path / "record.json"
-    record.write_text(json.dumps(to_json(placement, template)))
+    record.write_text(json.dumps(dict(to_json(placement, template), routed=routed)))
     extracted = tmp_path / "extracted.spice"
     extracted.write_text(".subckt hg_case_inv1 Y A VDD VSS\n"
                          f"X0 Y A VSS VSS sg13_lv_nmos w={width}u l=0.13u\n"
@@ -255,6 +255,12 @@ def test_calibration_on_the_committed_cell(tmp_path):
     calibration = sizing.calibrate("hg_case_inv1", folder, record, extracted, template, ["Y", "A"])
     assert [row[0] for row in calibration.rows] == ["Y", "A"]
     assert calibration.rows[0][2] == pytest.approx(1.2e-15)
+
+
+def test_calibration_on_a_placement_that_did_not_route_fails(tmp_path):
+    folder, record, extracted, template = inverter_build(tmp_path, 0.42, routed=False)
+    with pytest.raises(SizingError, match="did not route"):
+        sizing.calibrate("hg_case_inv1", folder, record, extracted, template, ["Y", "A"])
 
 
 def test_calibration_on_an_extraction_of_another_cell_fails(tmp_path):

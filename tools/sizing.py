@@ -218,12 +218,14 @@ def accepted(results):
 def pick(results, sites=None):
     """Best accepted point: the highest least pair charge, then the smallest W among those near it.
 
-    A point whose bound is over the area goal's sites is picked only when no point fits."""
+    A point whose bound is over the area goal's sites is picked only when no point fits, and one that
+    the generator does not route only when every point that fits is unrouted too."""
     candidates = accepted(results)
     if not candidates:
         raise SizingError(f"no sweep point writes at every write point with W at most {W_MAX_PS:.0f} ps")
     if sites is not None:
         candidates = [result for result in candidates if result.sites <= sites] or candidates
+    candidates = [result for result in candidates if result.routed is not False] or candidates
     best = max(result.pair_fc for result in candidates)
     near = [result for result in candidates if result.pair_fc >= NEAR_BEST * best]
     return min(near, key=lambda result: (result.width_ps, -result.pair_fc))
@@ -306,7 +308,10 @@ def calibrate(cell, cell_dir, record, extracted, template, listed=None):
     listed = listed or WIRED[cell]
     try:
         layout = read_cell(cell_dir, cell)
-        placement = from_record(json.loads(Path(record).read_text()), layout, template, str(record))
+        found = json.loads(Path(record).read_text())
+        if found.get("routed") is not True:
+            raise SizingError(f"{record}: the drawn cell's record is of a placement that did not route")
+        placement = from_record(found, layout, template, str(record))
         wiring = read_wiring(extracted, layout.nets, listed)
     except FileNotFoundError as error:
         raise SizingError(f"{error.filename}: not found; the sweep calibrates on the drawn cell's build")
@@ -329,7 +334,11 @@ def loads_for(cell, found, coefficients):
     missing = [net for net in WIRED[cell] if net not in found]
     if missing:
         raise SizingError(f"{cell}: the placement has no terminal of {', '.join(missing)}")
-    return {net: coefficients.estimate(Reach(*found[net])) for net in WIRED[cell]}
+    loads = {net: coefficients.estimate(Reach(*found[net])) for net in WIRED[cell]}
+    bare = [net for net, value in loads.items() if value <= 0]
+    if bare:
+        raise SizingError(f"{cell}: the wiring estimate of {', '.join(bare)} is not above zero")
+    return loads
 
 
 class Sweep:
