@@ -145,6 +145,17 @@ def test_energy_with_current_left_at_a_window_end_fails(side):
         latch_bench.write_energy(values, 1.2, START, STOP, 0)
 
 
+@pytest.mark.parametrize("step, fails", [(4.8e-7, False), (5.0e-7, True)])
+def test_energy_at_the_leakage_share(step, fails):
+    # 120 fJ allows 1.2 fJ of doubt, which is half a step of 488 nA over 4.1 ns at 1.2 V
+    values = pulse_measures(1e-9, 1e-9 + step)
+    if fails:
+        with pytest.raises(latch_bench.BenchError, match="does not hold exactly one write"):
+            latch_bench.write_energy(values, 1.2, START, STOP, 0)
+    else:
+        assert latch_bench.write_energy(values, 1.2, START, STOP, 0) == pytest.approx(120.0, rel=1e-9)
+
+
 @pytest.mark.parametrize("name", latch_bench.ENERGY_MEASURES)
 def test_energy_with_a_measure_missing_fails(name):
     values = pulse_measures()

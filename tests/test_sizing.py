@@ -285,3 +285,64 @@ def test_calibration_table_net_by_net():
     lines = sizing.calibration_table(calibration)
     assert lines[-3] == "| X0 | 4 | 2.000 | 2.00 | 2.00 | 1.00 |"
     assert lines[-1] == "| all | | | 7.00 | 6.00 | 0.86 |"
+
+
+def routed_result(pair, slowest, routed):
+    found = result(pair, slowest)
+    found.routed = routed
+    return found
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_point_without_a_route_yields_to_one_that_routes(order):
+    points = [routed_result(40.0, 300.0, False), routed_result(20.0, 300.0, True)]
+    assert pick([points[index] for index in order]) is points[1]
+
+
+def test_point_without_a_route_is_picked_when_none_routes():
+    points = [routed_result(40.0, 300.0, False), routed_result(20.0, 300.0, False)]
+    assert pick(points) is points[0]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_charge_just_under_the_near_share_is_not_near(order):
+    # 95 % of 30 fC is 28.5 fC, so 28.4 fC loses in spite of its smaller W
+    points = [result(30.0, 400.0), result(28.4, 300.0)]
+    assert pick([points[index] for index in order]) is points[0]
+
+
+def test_loads_of_every_wired_net():
+    from hullguard.wiring import Coefficients
+    found = {net: (4, 2000) for net in sizing.WIRED["hg_dice_1"]}
+    loads = sizing.loads_for("hg_dice_1", found, Coefficients(0.25e-15, 0.5e-15, 9))
+    assert loads["d_int"] == pytest.approx(2.0e-15) and sorted(loads) == sorted(sizing.WIRED["hg_dice_1"])
+
+
+def test_loads_without_a_wired_net_fail():
+    from hullguard.wiring import Coefficients
+    found = {net: (4, 2000) for net in sizing.WIRED["hg_dice_1"] if net != "gate2"}
+    with pytest.raises(SizingError, match="no terminal of gate2"):
+        sizing.loads_for("hg_dice_1", found, Coefficients(0.25e-15, 0.5e-15, 9))
+
+
+def test_load_of_zero_fails():
+    # a fit on span alone gives nothing to a net whose terminals share one column
+    from hullguard.wiring import Coefficients
+    found = {net: (4, 2000) for net in sizing.WIRED["hg_dice_1"]}
+    found["gate1"] = (1, 0)
+    with pytest.raises(SizingError, match="gate1 is not above zero"):
+        sizing.loads_for("hg_dice_1", found, Coefficients(0.0, 0.5e-15, 9))
+
+
+def test_point_without_a_route_takes_the_first_placement(tmp_path, monkeypatch):
+    import shutil
+    from hullguard.layout.route import RouteError
+    folder = tmp_path / "hg_case_inv3"
+    shutil.copytree(ROOT / "tests" / "cases" / "hg_case_inv3", folder)
+
+    def refuse(*arguments, **keywords):
+        raise RouteError("hg_case_inv3: no route for 3 placements")
+
+    monkeypatch.setattr(sizing, "build_cell", refuse)
+    layout = sizing.layout_of(folder, "hg_case_inv3")
+    assert layout["routed"] is False and layout["reaches"]["n1"][0] >= 2

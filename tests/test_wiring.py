@@ -32,6 +32,20 @@ def test_garbled_capacitance_fails():
         read_wiring(CASES / "garbled.spice", NETS, ["a"])
 
 
+def test_capacitor_line_without_a_value_fails(tmp_path):
+    netlist = tmp_path / "short.spice"
+    netlist.write_text(".subckt wire_case y a VDD VSS\nC0 a VSS\n.ends\n")
+    with pytest.raises(WiringError, match="without two nets and a value"):
+        read_wiring(netlist, NETS, ["a"])
+
+
+def test_netlist_without_capacitors_fails(tmp_path):
+    netlist = tmp_path / "none.spice"
+    netlist.write_text(".subckt wire_case y a VDD VSS\nX0 y a VSS VSS sg13_lv_nmos w=0.42u l=0.13u\n.ends\n")
+    with pytest.raises(WiringError, match="no capacitor"):
+        read_wiring(netlist, NETS, ["a"])
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(WiringError, match="not found"):
         read_wiring(tmp_path / "none.spice", NETS, ["a"])
@@ -47,6 +61,15 @@ def test_span_of_a_two_terminal_net():
     assert template.lattice == 255
     assert found["mid"] == Reach(2, 1275)
     assert found["mid"].span_um == pytest.approx(1.275)
+
+
+def test_span_of_a_two_terminal_net_flipped():
+    # XA flipped puts its drain at column 0, seven steps from the gate of XB
+    template = Template()
+    devices = [Device("XA", "n", "mid", "a", "VSS", 420, 130, "XA"),
+               Device("XB", "n", "y", "mid", "VSS", 420, 130, "XB")]
+    placement = make_placement("case", devices, template, {"XA": 0, "XB": 3}, {"XA": True, "XB": False})
+    assert reaches(placement, template, {"VSS"})["mid"] == Reach(2, 1785)
 
 
 def test_shared_diffusion_counts_once():
@@ -70,6 +93,20 @@ def test_fit_keeps_coefficients_at_or_above_zero():
     rows = [(Reach(4, 1000), 2.0 * FF), (Reach(4, 9000), 1.0 * FF), (Reach(6, 1000), 3.0 * FF)]
     coefficients = fit(rows)
     assert coefficients.per_terminal >= 0 and coefficients.per_um >= 0
+
+
+def test_fit_on_terminals_alone():
+    # the free fit wants a negative span coefficient; terminals alone give 30 / 68 fF per terminal
+    rows = [(Reach(4, 1000), 2.0 * FF), (Reach(4, 9000), 1.0 * FF), (Reach(6, 1000), 3.0 * FF)]
+    coefficients = fit(rows)
+    assert coefficients.per_um == 0 and coefficients.per_terminal / FF == pytest.approx(30 / 68)
+
+
+def test_fit_on_span_alone():
+    # the free fit wants a negative terminal coefficient; span alone gives 28.5 / 26 fF per um
+    rows = [(Reach(6, 1000), 1.0 * FF), (Reach(2, 5000), 5.5 * FF)]
+    coefficients = fit(rows)
+    assert coefficients.per_terminal == 0 and coefficients.per_um / FF == pytest.approx(28.5 / 26)
 
 
 def test_fit_on_one_net_fails():
