@@ -22,11 +22,11 @@ module hg_dice_1 (Q, D, GATE);
   buf (Q, stored);
 
   specify
-    (D => Q) = (0.43106, 0.469715);
-    (posedge GATE => (Q +: D)) = (0.36194, 0.363767);
-    $setuphold (negedge GATE, posedge D, 0.209375, -0.20625, notifier);
-    $setuphold (negedge GATE, negedge D, 0.203125, -0.2, notifier);
-    $width (posedge GATE, 0.140234, 0, notifier);
+    (D => Q) = (0.427309, 0.469176);
+    (posedge GATE => (Q +: D)) = (0.360676, 0.377478);
+    $setuphold (negedge GATE, posedge D, 0.2, -0.196875, notifier);
+    $setuphold (negedge GATE, negedge D, 0.178125, -0.175, notifier);
+    $width (posedge GATE, 0.133203, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
