@@ -2,39 +2,40 @@
 
 # Generator figures
 
-Run: make report-generator on d994508, 2026-12-21, 8 cores
+Run: make report-generator on 4fd4d63, 2026-12-21, 8 cores
 
 | | hg_dly2_1 | hg_dice_1 | dice22 | dice_gate3 |
 |---|---|---|---|---|
 | transistors (fingers) | 8 (8) | 26 (34) | 22 (22) | 26 (38) |
-| gate columns | 4 | 28 | 14 | 36 |
-| sites | 9 | 36 | 26 | 49 |
-| area (um2) | 16.33 | 65.32 | 47.17 | 88.91 |
+| gate columns | 4 | 29 | 14 | 36 |
+| sites | 9 | 37 | 26 | 49 |
+| area (um2) | 16.33 | 67.13 | 47.17 | 88.91 |
 | bound over both rows (sites) | 8 | 25 | 15 | 29 |
 | solver's bound (sites) | 9 | 25 | 15 | 29 |
-| gap (sites) | 0 | 11 | 11 | 20 |
+| gap (sites) | 0 | 12 | 11 | 20 |
 | peak crossing count (nets) at x (um) | 2 at 2.937 | 5 at 2.682 | 5 at 4.977 | 5 at 3.192 |
 | capacity asked of the placer, slots at a cut | 5, 8 | 5, 8 | 5, 8 | 5, 8 |
-| least pair spacing (um) | no pairs | 2.041 (X3_X0) | 2.170 (X2_X3) | 2.170 (X0_X1) |
-| placement CPU, this placement (s) | 0.2 | 41.9 | 27.0 | 35.3 |
+| least pair spacing (um) | no pairs | 2.170 (X3_X0) | 2.170 (X2_X3) | 2.170 (X0_X1) |
+| placement CPU, this placement (s) | 0.2 | 40.0 | 28.8 | 49.8 |
 | routed | yes | yes | yes | yes |
-| routing CPU, this placement (s) | 1.0 | 12.1 | 8.2 | 9.6 |
-| placement and routing CPU, all attempts (s) | 1.2 | 54.2 | 35.3 | 45.1 |
-| maze rounds | 9 | 44 | 62 | 36 |
-| z3 resource count | 5.26e+05 | 4.34e+06 | 2.75e+06 | 5.64e+06 |
-| attempts | 1 | 1 | 1 | 1 |
-| vias | 5 | 42 | 29 | 61 |
-| Metal2 rows used, platform tracks obstructed (of) | 6, 7 (11) | 8, 42 (42) | 8, 30 (30) | 8, 56 (56) |
+| routing CPU, this placement (s) | 1.1 | 12.1 | 8.4 | 15.6 |
+| placement and routing CPU, all attempts (s) | 1.4 | 108.4 | 37.4 | 65.5 |
+| maze rounds | 9 | 58 | 62 | 36 |
+| z3 resource count | 5.26e+05 | 4.36e+06 | 2.75e+06 | 5.64e+06 |
+| attempts | 1 | 2 | 1 | 1 |
+| vias | 5 | 45 | 29 | 61 |
+| Metal2 rows used, platform tracks obstructed (of) | 6, 7 (11) | 8, 40 (43) | 8, 30 (30) | 8, 56 (56) |
 
 ## Attempts
 
 | cell | attempt | sites | capacity | peak crossing | placement CPU (s) | routing CPU (s) |
 |---|---|---|---|---|---|---|
-| hg_dly2_1 | 1 | 9 | 5 | 2 | 0.2 | 1.0 |
-| hg_dice_1 | 1 | 36 | 5 | 5 | 41.9 | 12.3 |
-| dice22 | 1 | 26 | 5 | 5 | 27.0 | 8.3 |
-| dice_gate3 | 1 | 49 | 5 | 5 | 35.3 | 9.8 |
+| hg_dly2_1 | 1 | 9 | 5 | 2 | 0.2 | 1.2 |
+| hg_dice_1 | 1 | 37 | 5 | 5 | 43.3 | 12.8, refused |
+| hg_dice_1 | 2 | 37 | 5 | 5 | 40.0 | 12.2 |
+| dice22 | 1 | 26 | 5 | 5 | 28.8 | 8.6 |
+| dice_gate3 | 1 | 49 | 5 | 5 | 49.8 | 15.8 |
 
 ## Routes refused
 
-None.
+- hg_dice_1, 1: hg_dice_1: the maze left 2 nodes overused after 128 rounds
