@@ -1334,3 +1334,111 @@ Decisions on the review of the routable-latch change
      - fixed
      - The comment gives about 4e6, ``prune`` is gone, and the probe rule
        deletes the old record first.
+
+Review of the wiring-aware sizing
+---------------------------------
+
+The DICE sizing issue loads every point of the sweep with wiring estimated from
+its own layout and calibrated on the drawn cell's extraction, adds the write
+energy to the latch bench, and gives the cell file a [sizing] table with the
+factors at which its schematic is drawn (doc/source_circuits.rst). One reviewer
+with no part in the work read the issue, the diff from e8c8fa6 to 1e7391d's
+parent in tools, hullguard, tests, the Makefile and the cell files, and the
+first pass's report/sizing.md, and ran the unit tests that start no ngspice run
+(98 passed). The second pass of the sweep was running, so the reviewer ran no
+simulation, generator or ``signoff`` command, and read the second pass's code
+while it ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 52 10 34
+
+   * - #
+     - Finding
+     - Severity
+     - Outcome
+   * - R34
+     - The fit read build/place/CELL.json without asking whether it had
+       routed, and a failed build leaves the first placement there beside
+       the old extraction.
+     - high
+     - Fixed: the fit refuses a record whose placement did not route, with
+       a test.
+   * - R35
+     - A placement that fails on the generator's second or third attempt
+       raises PlaceError, not RouteError, and stopped the whole sweep.
+     - high
+     - Fixed in the sweep, which takes the first placement of such a point
+       and marks it as having no route (tested with the generator refused).
+       It first stopped the second pass at storage 0.5, gate 2.5, driver 2.
+       The generator itself still stops there, which no drawn cell meets.
+   * - R36
+     - A point without a route could be chosen.
+     - medium
+     - Fixed: among the points within the area goal, those that route come
+       first, with tests in both orders.
+   * - R37
+     - A fit on span alone gives 0 fF to a net whose terminals share a
+       column.
+     - medium
+     - Fixed: an estimate at or below zero on a loaded net stops the sweep.
+   * - R38
+     - The wall time and core-minutes in the report differ from run to run.
+     - low
+     - Kept: the report names its run and what it cost.
+   * - R39
+     - The first pass's report and the W of 302 ps came from code that took
+       each point's first placement, not its drawn layout.
+     - medium
+     - Fixed by the second pass on ca3cea8, whose report and W = 328 ps
+       replace them. doc/source_circuits.rst gives both passes.
+   * - R40
+     - The table of the estimate against the extraction is the fit's own
+       residual on the same nets.
+     - medium
+     - doc/source_circuits.rst sets the first pass's estimate of the chosen
+       point (34.6 fF) beside the extraction of the cell drawn at it
+       (39.8 fF), with X2 at 4.31 fF against 8.67 fF.
+   * - R41
+     - hg_lihl_1's cell file cited report/sizing.md for a W that the current
+       report does not hold, and report/sizing_points.md outlived its
+       target.
+     - low
+     - Fixed: the cell file names the run of 604380c, and
+       report/sizing_points.md is deleted.
+   * - R42
+     - The message of e2f345f says the energy step can be set, but only the
+       deck takes it.
+     - low
+     - Kept: the test of a second run at half the step uses the deck.
+   * - R43
+     - No test just past the 1 % leakage share of the write energy.
+     - low
+     - Fixed: steps of 480 nA (inside) and 500 nA (past).
+   * - R44
+     - No test just past the 95 % share of the best pair charge.
+     - low
+     - Fixed: 28.4 against 30 fC in both orders.
+   * - R45
+     - The fallback fits were only checked for signs.
+     - low
+     - Fixed: terminals alone (30/68 fF) and span alone (28.5/26 fF/um)
+       against hand figures.
+   * - R46
+     - The span was tested in one orientation only.
+     - low
+     - Fixed: the flipped device gives 7 steps where the other gives 5.
+   * - R47
+     - The unrouted fallback and a missing loaded net were untested.
+     - low
+     - Fixed: both have tests.
+   * - R48
+     - A capacitor line without a value and a netlist without capacitors
+       were untested.
+     - low
+     - Fixed: both must fail and do.
+
+The reviewer checked by hand that the bisection grid gives a slowest write of
+241.59 ps for the first pass's choice, so that W = 302 ps is rounded up
+correctly, and found the wiring reader, the span, the current pulse, the area
+and W limits and the drawn-factor checks as the issue asks.

@@ -84,4 +84,4 @@ The LEF abstract gives each signal pin as the Metal1 of its net and every shape 
 Known limits
 ------------
 
-hg_dice_1 at its present widths places within 5 nets a cut at 36 sites (65.3 um2), over its area goal of 46.3 um2 (25 sites, which the bound over both rows reaches) and twice the area of sg13g2_dlhq_1. Its fullest cut carries 5 nets against 8 slots: the maze converges only with some slots of a cut to spare, because the vias, the ways from each terminal to its row and the pins' clearance take room that the cut count does not see. Each pin keeps up to fifteen Metal2 nodes clear, so a small cell with many pins may find no route (hg_case_split, four pins in five sites, is a listed miss in tests/test_route.py). The router has no wire-length objective, so it may leave detours, and the compact hg_dice_1 still extracts about three times the wiring of sg13g2_dlhq_1 (the figure hg_dice_1.wiring_fF of ``signoff run``). It does not connect a gate to a supply net. A diffusion of the widest devices has one contact a side, whose resistance the extraction of ``signoff extract`` does not carry. The Metal2 inside the cells obstructs every platform vertical Metal2 track over them (report/generator.md), and the routed block measures what that costs.
+hg_dice_1 at its present widths routes on its second placement within 5 nets a cut at 37 sites (67.1 um2), over its area goal of 46.3 um2 (25 sites, which the bound over both rows reaches) and 2.2 times the area of sg13g2_dlhq_1. Its fullest cut carries 5 nets against 8 slots: the maze converges only with some slots of a cut to spare, because the vias, the ways from each terminal to its row and the pins' clearance take room that the cut count does not see. Each pin keeps up to fifteen Metal2 nodes clear, so a small cell with many pins may find no route (hg_case_split, four pins in five sites, is a listed miss in tests/test_route.py). The router has no wire-length objective, so it may leave detours, and the compact hg_dice_1 still extracts about three times the wiring of sg13g2_dlhq_1 (the figure hg_dice_1.wiring_fF of ``signoff run``). It does not connect a gate to a supply net. A diffusion of the widest devices has one contact a side, whose resistance the extraction of ``signoff extract`` does not carry. The Metal2 inside the cells obstructs every platform vertical Metal2 track over them (report/generator.md), and the routed block measures what that costs.

@@ -120,24 +120,89 @@ The rival reading was not chosen for three reasons. A device whose gate is on a 
 Sizing sweep
 ------------
 
-``tools/sizing.py`` (``make report-sizing``) sizes both latches on their schematics. It multiplies the committed widths of three groups together: the storage devices (every device of C1 to C4 in hg_lihl_1), the transmission gates and the D driver, by factors of 0.7, 1.0 and 1.4, of 1.5, 2.0 and 3.0, and of 1.5 and 2.0, on a 0.01 um grid with 0.30 um as the least width. A first sweep (run on ad98490) took gate factors of 1.0 to 2.0 and driver factors of 1.0 and 1.5. There 18 of its 24 points with a gate or driver factor of 1.0 wrote nothing at some write point, and none of the four best DICE points wrote in every mismatch sample, so the grid was moved to wider transmission gates and drivers. Every point is judged as follows.
+``tools/sizing.py`` (``make report-sizing``) sizes hg_dice_1 on its schematic, loaded with the wiring of its own layout. It scales three groups of devices together from the first widths of the study: the storage devices, the transmission gates and the D driver. The [sizing] table of the cell file gives the factors at which the committed schematic is drawn, and the sweep stops when the schematic does not hold them.
+
+==================  =========  =========
+group               NMOS (um)  PMOS (um)
+==================  =========  =========
+storage             0.34       0.65
+transmission gates  0.85       1.12
+D driver            0.85       2.24
+==================  =========  =========
+
+The grid takes storage factors of 0.5, 0.7, 1.0 and 1.4, gate factors of 2, 2.5 and 3, and driver factors of 1.5, 2 and 2.5, 36 points. A width is rounded to the 5 nm grid of the fewest fingers that its row allows, and 0.30 um is the least width, so storage factors 0.5 and 0.7 give the same NMOS. Two earlier sweeps had no wiring. The sweep of ad98490 took gate factors of 1 to 2, and that of 604380c chose gate 3 with W = 204 ps. The first drawn hg_dice_1 then needed 380 to 389 ps of GATE high at ss, 1.08 V, -40 C, writing 1 after extraction, against 175 ps on its schematic, because its spread layout put 3.7 to 7.3 fF of wiring on each storage node and on d_int.
+
+Wiring estimate
+~~~~~~~~~~~~~~~
+
+The generator draws every point in a folder of its own, with the schedule of attempts that it uses for a cell. A point on which the generator gives up takes its first placement and is marked as having no route. In that layout each of the nine nets X0 to X3, d_int, gate_b1, gate1, gate_b2 and gate2 has a terminal count and a span. The terminals are the gate columns and diffusion columns of the net, where a diffusion shared by neighbouring fingers counts once, and the span is the distance between the outermost of them. The net's wiring is estimated as
+
+.. code-block:: text
+
+   C = a * terminals + b * span
+
+and the trial schematic carries it as a capacitor to VSS. a and b are fitted by least squares, neither below zero, on the drawn cell. The capacitors of build/extracted/hg_dice_1.spice are summed on both of their nets, and the terminals and spans come from build/place/hg_dice_1.json. The fit refuses a record whose placement did not route and an extraction whose transistor width differs from the committed schematic's, so it never calibrates on a stale build. report/sizing.md sets the fit beside the extraction net by net.
+
+Judging a point
+~~~~~~~~~~~~~~~
 
 1. The least GATE-high width that writes each value is searched (``tools/latch_bench.py``, 20 to 2000 ps in 10 steps) at ss, sf and fs, 1.08 V, -40 C and 125 C. A point that does not write at one of these twelve points is refused. Otherwise its range width W is the slowest of the twelve writes over 0.8, so every point writes within 0.8 W.
-2. The least pair charge of the six pairs and both stored values is found with the strike bench's search at the typical corner, with the D-to-Q delay beside sg13g2_dlhq_1's and the placer's bound over both rows in sites (doc/generator.rst). The run named below gave the bound of the PMOS row alone, which was 21 to 23 sites for hg_dice_1.
-3. A point whose W is over 1000 ps is listed and never picked. This bound is the project's. The first sweep chose an LIHL point with W = 2489 ps, which would ask the users for a GATE pulse ten times that of sg13g2_dlhq_1 at the slow corner (236 ps in the kit's Liberty).
-4. Accepted points are ranked by least pair charge, and among the points within 5 % of the best the one with the smallest W comes first.
+2. The least pair charge of the six pairs and both stored values is found with the strike bench's search at the typical corner. The D-to-Q delay and the write energy are measured at the typical corner beside sg13g2_dlhq_1 extracted. The write energy (``tools/latch_bench.py energy``) is the supply energy from 0.1 ns before D turns, while GATE is low, until 2 ns after a 1000 ps GATE pulse has written the new value, less leakage and less the charge of the 23.4 fF load when Q rises. Both values are averaged.
+3. A point whose W is over 1000 ps is listed and never picked. This bound is the project's.
+4. Accepted points are ranked by least pair charge, and among the points within 5 % of the best the one with the smallest W comes first. Points whose bound over both rows (doc/generator.rst) is within the 25 sites of the area goal of 46.3 um2 come before all others, and among them the points that the generator routes.
 5. The ranked points are tried in turn, at most four, with 100 mismatch samples (seeds 1 to 100, the kit's mismatch section of the corner) at the skewed corner, temperature and value with the slowest write, each a single pass or fail write at 0.8 W. The first point whose samples all write is chosen.
 
-report/sizing.md holds the table of every point, the mismatch trials and the choice. In its run (make report-sizing on 604380c, 4532 ngspice runs for hg_dice_1 and 3622 for hg_lihl_1, 25 minutes and 186 core-minutes on 8 cores) the chosen points are these.
+The loop
+~~~~~~~~
 
-==========  ===================  =====================  ========  =====================================  ================
-latch       storage, gate,       transmission gates     W (ps)    slowest write                          least pair (fC)
-            driver factors       N / P (um)
-==========  ===================  =====================  ========  =====================================  ================
-hg_dice_1   1, 3, 2              2.55 / 3.36            204       163 ps, ss, -40 C, writing 0           9.68
-hg_lihl_1   1, 2, 2              3.00 / 6.00            999       799 ps, ss, -40 C, writing 1           10.98
-==========  ===================  =====================  ========  =====================================  ================
+Sizing, layout and extraction ran twice, as the plan allows. The write width of the extracted cell comes from the write bench of ``signoff run`` (doc/write.rst), whose least_ps is the least pulse that writes.
 
-The DICE point with the highest least pair charge (storage 1.4, gate 3, driver 2, 13.02 fC) wrote in 97 of 100 samples at fs, -40 C, and the LIHL point with 12.00 fC (storage 1, gate 3, driver 2) in 99 of 100, so both were passed over. For hg_lihl_1 the slowest skewed write is at fs, -40 C, writing 1. Every hg_lihl_1 point with a storage factor of 1.4 failed to write a 1 at ss, -40 C within 2000 ps. The schematic of hg_lihl_1 carries the chosen widths, and its cell file carries W rounded up to the picosecond.
+=====================  ==========================================  ==========================================
+                       first pass                                  second pass
+=====================  ==========================================  ==========================================
+run                    make report-sizing on 138521c               make report-sizing on ca3cea8
+calibrated on          storage 1, gate 2, driver 2, 36 sites       storage 0.7, gate 2, driver 2, 37 sites
+a, b                   0.275 fF, 0.318 fF/um                       0.204 fF, 0.432 fF/um
+spans taken from       each point's first placement                each point's layout as drawn
+choice                 storage 0.7, gate 2, driver 2               the same
+W                      302 ps                                      327.4 ps (328 in the cell file)
+predicted slowest      241.6 ps (ss, -40 C, writing 1)             261.9 ps (ss, -40 C, writing 1)
+extracted least write  291.8 ps, 21 % over (at 763e421)            291.8 ps, 11 % over (at 4fd4d63)
+=====================  ==========================================  ==========================================
 
-The layout generator of 604380c routed no placement of the chosen hg_dice_1. Its transmission gates split into three fingers each and its D driver into four and two, 38 devices in all, and on each of its five placements (35 and 37 sites compact, 62, 64 and 66 sites spread) the maze found no legal proposal in Metal1 nor with Metal2. hg_dice_1 is therefore drawn at storage 1, gate 2 and driver 2 (transmission gates 1.70 / 2.24 um, 34 devices). That point writes at all twelve write points with W = 221 ps (slowest write 176 ps at ss, -40 C, writing 1) and has a least pair charge of 9.19 fC, 5 % under the chosen point's. It was not chosen because it wrote in only 98 of 100 mismatch samples at its worst skewed point (fs, -40 C, writing 1, report/sizing_points.md). The present generator routes the chosen point as the probe tests/fixtures/dice_gate3 (report/generator.md), and the sizing that accounts for the wiring of its own layout decides the widths that hg_dice_1 takes (signoff/pending, ``build:dice_chosen_point``).
+The generator routed the chosen point on its second placement, not on the first placement from which the first pass had taken the spans. X2 spans 15.3 um there, and its extracted wiring (8.67 fF) was twice the first pass's estimate (4.31 fF). Over the nine nets the first pass estimated 34.6 fF against 39.8 fF extracted. The second pass therefore takes the spans from the layout as drawn, and it chose the same point, so its estimate of the chosen point is the fit on that point's own extraction (38.96 fF against 39.77 fF).
+
+The remaining 11 % is not wiring that the estimate misses. The following runs of ``tools/latch_bench.py write --netlist`` at ss, 1.08 V, -40 C, writing 1 were made on copies of the extraction of 763e421 (the same layout), edited for this study and not kept.
+
+=================================================================================  ==================
+netlist                                                                            least write (ps)
+=================================================================================  ==================
+extracted                                                                          287.9
+extracted, each coupling capacitor replaced by one to VSS on each of its nets      227.9
+the same, without junction areas and perimeters                                    231.0
+schematic with the extracted totals of the nine nets to VSS, as the sweep loads    270.3
+the same with pre_layout=0 on every device                                         235.1
+=================================================================================  ==================
+
+Coupling between storage nodes that move apart during a write adds about 26 % to the write, as a Miller capacitance does. A capacitor to VSS cannot carry it. The kit's pre-layout parasitics (pre_layout=1, the default of a schematic device) add about 15 % to the schematic and make up for part of the coupling, and the junction areas matter little. The sweep's estimate therefore predicts the extracted cell 7 to 11 % fast at this point, depending on how well the totals are fitted. The difference stays on signoff/pending.
+
+The chosen point
+~~~~~~~~~~~~~~~~
+
+hg_dice_1 is drawn at storage 0.7, gate 2 and driver 2: storage devices of 0.30 um (NMOS) and 0.455 um (PMOS), transmission gates of 1.70 um and 2.24 um, and a D driver of 1.70 um and 4.48 um. Its least pair charge on the schematic with wiring is 10.90 fC (X0-X3, storing 1), against 4.9 fC in the plan's first trial. The point with storage 1.0 that the ranking preferred (12.83 fC) wrote in 97 of 100 samples at fs, -40 C, writing 1. The one with driver 1.5 (12.55 fC) has no route in the generator, and in the first pass it wrote in 85 of 100 samples. The cell file carries W = 328 ps.
+
+========================  ==================  ======================  ==========================
+figure, typical corner    hg_dice_1, sweep    hg_dice_1, extracted    sg13g2_dlhq_1, extracted
+========================  ==================  ======================  ==========================
+write energy              125.1 fJ            116.8 fJ                38.7 fJ
+D to Q, rise/fall         476/517 ps          428/469 ps              273/239 ps
+========================  ==================  ======================  ==========================
+
+The sweep's figures are those of the second pass. The extracted ones are from ``tools/latch_bench.py energy`` and ``delay`` with ``--netlist`` on the extractions of 4fd4d63 and of the kit latch, so the extracted energy is a second simulation of the sweep's, 7 % under it. W is 4.1 times the kit latch's 80 ps.
+
+On the extracted cell of 4fd4d63, ``signoff run`` finds both values written by the 262.4 ps pulse of 0.8 W at 11 of the 12 write points and in 29 of the 30 mismatch samples at fs, -40 C. At ss, -40 C a 1 needs 291.8 ps (a margin of 0.90), and sample 3 does not write a 1. Both rows stay on signoff/pending. Every single node and GATE buffer node recovers at 200 fC at all four corners. The least pair charge is 11.06 fC at typ (report/strikes.md), where the sweep gave 10.90 fC on the schematic with wiring, so the strike bench on the extraction is a second simulation of the sweep's figure, 1.5 % above it. The least pair over qref is 0.935 to 1.015 over the corners, under the stretch row dice_pair's 1 at typ, slow and sf. It was 1.015 to 1.093 with the storage devices at the first widths, so the narrower storage devices that the mismatch samples ask for cost about 8 % of the pair margin.
+
+LIHL
+~~~~
+
+hg_lihl_1 carries the choice of the sweep of 604380c, which had no wiring (report/sizing.md at that commit). It gave storage 1, gate 2 and driver 2 (transmission gates 3.00 / 6.00 um) with W = 999 ps, a slowest write of 799 ps at ss, -40 C, writing 1, and a least pair charge of 10.98 fC. The LIHL point with 12.00 fC (storage 1, gate 3, driver 2) wrote in 99 of 100 mismatch samples at fs, -40 C, and every point with a storage factor of 1.4 failed to write a 1 at ss, -40 C within 2000 ps. hg_lihl_1 joins the sweep with its wiring once it is drawn and extracted.

@@ -1,12 +1,12 @@
 Write bench
 ===========
 
-A hardened latch is written through transmission gates that fight the storage devices holding the old value, so the shortest GATE pulse that writes depends strongly on the process corner. The cell file states the range width W, the least GATE-high width that writes both values at ss, sf and fs, 1.08 V, -40 C and 125 C on the schematic (report/sizing.md):
+A hardened latch is written through transmission gates that fight the storage devices holding the old value, so the shortest GATE pulse that writes depends strongly on the process corner. The cell file states the range width W, the least GATE-high width that writes both values at ss, sf and fs, 1.08 V, -40 C and 125 C on the schematic loaded with the wiring of its layout, over 0.8 (report/sizing.md):
 
 .. code-block:: toml
 
    [write]
-   range_width_ps = 221
+   range_width_ps = 328
 
 ``python -m hullguard.write CELL``, started by ``signoff run`` as the command bench write_CELL, checks that the extracted latch writes both values with a GATE pulse of 0.8 W. Like the strike bench it includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its own decks and runs each deck in a folder of its own under $SIGNOFF_DIR/runs with ``set num_threads=1``.
 
@@ -38,4 +38,4 @@ The swing is printed beside the pass or fail figure so that mismatch samples dif
 Rows
 ----
 
-The rows dice_write and dice_write_mismatch in signoff/hullguard.toml ask for written = 1. dice_write runs at the corners slow (ss), sf and fs, all at 1.08 V, each at -40 C and 125 C, which are the twelve write points of the sizing sweep. The typical corner is left out because the latch writes there several times faster than W. dice_write_mismatch runs 30 mismatch samples at fs, -40 C, where the drawn hg_dice_1 has its slowest skewed write on the schematic (report/sizing_points.md).
+The rows dice_write and dice_write_mismatch in signoff/hullguard.toml ask for written = 1. dice_write runs at the corners slow (ss), sf and fs, all at 1.08 V, each at -40 C and 125 C, which are the twelve write points of the sizing sweep. The typical corner is left out because the latch writes there several times faster than W. dice_write_mismatch runs 30 mismatch samples at fs, -40 C, where hg_dice_1 has its slowest skewed write in the sizing sweep (report/sizing.md).
