@@ -1438,7 +1438,6 @@ while it ran.
      - low
      - Fixed: both must fail and do.
 
-The reviewer checked by hand that the bisection grid gives a slowest write of
-241.59 ps for the first pass's choice, so that W = 302 ps is rounded up
-correctly, and found the wiring reader, the span, the current pulse, the area
+The reviewer worked out from the bisection grid a slowest write of 241.59 ps
+for the first pass's choice, so that W = 302 ps is rounded up correctly, and found the wiring reader, the span, the current pulse, the area
 and W limits and the drawn-factor checks as the issue asks.

@@ -12,12 +12,12 @@ from sizing import Result, SizingError, pick, scaled, worst_skewed
 KEYS = [(point.name, value) for point in sizing.WRITE_POINTS for value in (1, 0)]
 
 
-def result(pair, slowest, missing=None):
+def result(pair, slowest, missing=None, sites=None, routed=None):
     writes = {key: 100.0 for key in KEYS}
     writes[KEYS[3]] = slowest
     if missing:
         writes[missing] = None
-    return Result({"storage": 1.0, "gate": 1.0, "driver": 1.0}, writes, pair)
+    return Result({"storage": 1.0, "gate": 1.0, "driver": 1.0}, writes, pair, sites=sites, routed=routed)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -157,26 +157,20 @@ def test_given_points_are_each_tried_and_none_chosen():
     assert chosen is None and [entry[0] for entry in tried] == [points[1], points[0]]
 
 
-def sited(pair, slowest, sites):
-    found = result(pair, slowest)
-    found.sites = sites
-    return found
-
-
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_point_just_over_the_area_goal_yields_to_one_that_fits(order):
     # the goal of 46.3 um2 allows 25 sites; 26 is just over
-    points = [sited(40.0, 300.0, 26), sited(20.0, 300.0, 25)]
+    points = [result(40.0, 300.0, sites=26), result(20.0, 300.0, sites=25)]
     assert pick([points[index] for index in order], sites=25) is points[1]
 
 
 def test_point_over_the_area_goal_is_picked_when_none_fits():
-    points = [sited(40.0, 300.0, 27), sited(20.0, 300.0, 26)]
+    points = [result(40.0, 300.0, sites=27), result(20.0, 300.0, sites=26)]
     assert pick(points, sites=25) is points[0]
 
 
 def test_ranked_order_puts_the_points_that_fit_first():
-    points = [sited(40.0, 300.0, 27), sited(20.0, 300.0, 25), sited(30.0, 200.0, 24)]
+    points = [result(40.0, 300.0, sites=27), result(20.0, 300.0, sites=25), result(30.0, 200.0, sites=24)]
     assert sizing.ranked(points, sites=25) == [points[2], points[1], points[0]]
 
 
@@ -287,20 +281,14 @@ def test_calibration_table_net_by_net():
     assert lines[-1] == "| all | | | 7.00 | 6.00 | 0.86 |"
 
 
-def routed_result(pair, slowest, routed):
-    found = result(pair, slowest)
-    found.routed = routed
-    return found
-
-
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_point_without_a_route_yields_to_one_that_routes(order):
-    points = [routed_result(40.0, 300.0, False), routed_result(20.0, 300.0, True)]
+    points = [result(40.0, 300.0, routed=False), result(20.0, 300.0, routed=True)]
     assert pick([points[index] for index in order]) is points[1]
 
 
 def test_point_without_a_route_is_picked_when_none_routes():
-    points = [routed_result(40.0, 300.0, False), routed_result(20.0, 300.0, False)]
+    points = [result(40.0, 300.0, routed=False), result(20.0, 300.0, routed=False)]
     assert pick(points) is points[0]
 
 

@@ -51,25 +51,18 @@ def test_missing_netlist_fails(tmp_path):
         read_wiring(tmp_path / "none.spice", NETS, ["a"])
 
 
-def test_span_of_a_two_terminal_net():
-    # the drain of XA at lattice column 2 and the gate of XB at column 7: two terminals, 5 steps of 255 nm
+@pytest.mark.parametrize("flipped, span", [(False, 1275), (True, 1785)])
+def test_span_of_a_two_terminal_net(flipped, span):
+    # the gate of XB is at lattice column 7 and the drain of XA at column 2, or at 0 when XA is flipped:
+    # two terminals, 5 or 7 steps of 255 nm
     template = Template()
     devices = [Device("XA", "n", "mid", "a", "VSS", 420, 130, "XA"),
                Device("XB", "n", "y", "mid", "VSS", 420, 130, "XB")]
-    placement = make_placement("case", devices, template, {"XA": 0, "XB": 3}, {"XA": False, "XB": False})
+    placement = make_placement("case", devices, template, {"XA": 0, "XB": 3}, {"XA": flipped, "XB": False})
     found = reaches(placement, template, {"VSS"})
     assert template.lattice == 255
-    assert found["mid"] == Reach(2, 1275)
-    assert found["mid"].span_um == pytest.approx(1.275)
-
-
-def test_span_of_a_two_terminal_net_flipped():
-    # XA flipped puts its drain at column 0, seven steps from the gate of XB
-    template = Template()
-    devices = [Device("XA", "n", "mid", "a", "VSS", 420, 130, "XA"),
-               Device("XB", "n", "y", "mid", "VSS", 420, 130, "XB")]
-    placement = make_placement("case", devices, template, {"XA": 0, "XB": 3}, {"XA": True, "XB": False})
-    assert reaches(placement, template, {"VSS"})["mid"] == Reach(2, 1785)
+    assert found["mid"] == Reach(2, span)
+    assert found["mid"].span_um == pytest.approx(span / 1000)
 
 
 def test_shared_diffusion_counts_once():

@@ -408,38 +408,40 @@ def in_parallel(job, tasks, jobs):
 
 # commands
 
-def run_write(bench, targets, points, jobs):
+def run_values(job, kind, targets, points, jobs):
+    """Both written values at every target and point; yields the label and the pair, or prints the failure."""
     tasks = [(target, point, new) for target in targets for point in points for new in (0, 1)]
-    results = dict(zip(tasks, in_parallel(bench.write, tasks, jobs)))
-    good = True
+    results = dict(zip(tasks, in_parallel(job, tasks, jobs)))
     for target in targets:
         for point in points:
             pair = [results[target, point, 0], results[target, point, 1]]
-            label = f"write {target.folder} {point.describe()}"
+            label = f"{kind} {target.folder} {point.describe()}"
             errors = [result for result in pair if isinstance(result, DelayError)]
             if errors:
                 print(f"{label}: failed, {errors[0]}")
-                good = False
+                yield label, None
                 continue
-            good = good and not any(result.untested for result in pair)
-            print(f"{label}: 0 {pair[0].text()}, 1 {pair[1].text()}, worst {worst(pair).text()}")
+            yield label, pair
+
+
+def run_write(bench, targets, points, jobs):
+    good = True
+    for label, pair in run_values(bench.write, "write", targets, points, jobs):
+        if pair is None:
+            good = False
+            continue
+        good = good and not any(result.untested for result in pair)
+        print(f"{label}: 0 {pair[0].text()}, 1 {pair[1].text()}, worst {worst(pair).text()}")
     return good
 
 
 def run_energy(bench, targets, points, jobs):
-    tasks = [(target, point, new) for target in targets for point in points for new in (0, 1)]
-    results = dict(zip(tasks, in_parallel(bench.energy, tasks, jobs)))
     good = True
-    for target in targets:
-        for point in points:
-            pair = [results[target, point, 0], results[target, point, 1]]
-            label = f"energy {target.folder} {point.describe()}"
-            errors = [result for result in pair if isinstance(result, DelayError)]
-            if errors:
-                print(f"{label}: failed, {errors[0]}")
-                good = False
-                continue
-            print(f"{label}: 0 {pair[0]:.2f} fJ, 1 {pair[1]:.2f} fJ, mean {(pair[0] + pair[1]) / 2:.2f} fJ")
+    for label, pair in run_values(bench.energy, "energy", targets, points, jobs):
+        if pair is None:
+            good = False
+            continue
+        print(f"{label}: 0 {pair[0]:.2f} fJ, 1 {pair[1]:.2f} fJ, mean {(pair[0] + pair[1]) / 2:.2f} fJ")
     return good
 
 
