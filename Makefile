@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all test cells cell views template signoff report report-generator report-char report-strikes report-sizing clean
+.PHONY: all test cells cell views template signoff report report-generator report-char report-strikes report-sizing guarantee clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -30,8 +30,9 @@ template: $(STAMP)
 	$(PYTHON) tech/read_kit.py --out build/tech/sg13g2_template.toml
 	cmp build/tech/sg13g2_template.toml tech/sg13g2_template.toml
 
+# one core each, so the cells place and route side by side
 cells: template
-	$(MAKE) $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+	$(MAKE) -j$(JOBS) $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
 cell: $(STAMP)
 	@test -n "$(CELL)" || { echo "make cell CELL=NAME"; exit 1; }
@@ -88,14 +89,30 @@ report-char: $(LIBS)
 		--kit typ=$(KIT_LIB)_typ_1p20V_25C.lib --kit slow=$(KIT_LIB)_slow_1p08V_125C.lib \
 		hg_dice_1=sg13g2_dlhq_1 hg_dly2_1=sg13g2_dlygate4sd3_1 > report/characterisation.md
 
-# the strike bench through signoff at every corner, on the extracted latch and kit latch
-STRIKES = build/signoff/hullguard.sim.strike_hg_dice_1/spec/strike_hg_dice_1
+# the strike benches through signoff at every corner, on the extracted hg_dice_1, the schematic of hg_lihl_1,
+# which the generator does not route yet, and the extracted kit latch, with the paper's voltage injection at
+# typ and the guarantee rows that the records allow
+STRIKE_CORNERS := typ slow sf fs
+STRIKE_RECORDS = $(foreach cell,$(1),$(foreach corner,$(STRIKE_CORNERS),\
+	$(cell):$(corner)=build/signoff/hullguard.sim.strike_$(cell)/spec/strike_$(cell)/$(corner)/strike.json))
+INJECTION := build/injection/record.json
 
 report-strikes: views $(KIT_LATCH)
 	signoff sim $(CONFIG) strike_hg_dice_1
-	$(PYTHON) tools/strike_report.py --run "$(RUN)" typ=$(STRIKES)/typ/strike.json slow=$(STRIKES)/slow/strike.json \
-		sf=$(STRIKES)/sf/strike.json fs=$(STRIKES)/fs/strike.json \
-		> report/strikes.md
+	signoff sim $(CONFIG) strike_hg_lihl_1 --schematic
+	$(PYTHON) tools/injection.py --kit $(KIT_LATCH) hg_dice_1=build/extracted/hg_dice_1.spice \
+		hg_lihl_1=cells/hg_lihl_1/hg_lihl_1.spice --out $(INJECTION) --jobs $(JOBS)
+	$(PYTHON) tools/injection.py --report $(INJECTION) > build/injection/section.md
+	$(PYTHON) tools/guarantee.py --run "$(RUN)" --out signoff/hullguard.guarantee.toml --dry-run \
+		$(foreach corner,$(STRIKE_CORNERS),--corner $(corner)) $(call STRIKE_RECORDS,hg_dice_1) > build/injection/guarantee.md
+	$(PYTHON) tools/strike_report.py --run "$(RUN)" --schematic hg_lihl_1 $(call STRIKE_RECORDS,hg_dice_1 hg_lihl_1) \
+		--section build/injection/section.md --section build/injection/guarantee.md > report/strikes.md
+
+# writes signoff/hullguard.guarantee.toml from the records of make report-strikes; a row is raised, never lowered,
+# and hg_lihl_1 joins once it is sized with the wiring of its layout
+guarantee:
+	$(PYTHON) tools/guarantee.py --run "$(RUN)" --out signoff/hullguard.guarantee.toml \
+		$(foreach corner,$(STRIKE_CORNERS),--corner $(corner)) $(call STRIKE_RECORDS,hg_dice_1) > /dev/null
 
 # the sizing sweep on the schematic with the wiring of the drawn cell, not part of make report for its length;
 # hg_lihl_1 joins once it is drawn and extracted

@@ -1441,3 +1441,91 @@ while it ran.
 The reviewer worked out from the bisection grid a slowest write of 241.59 ps
 for the first pass's choice, so that W = 302 ps is rounded up correctly, and found the wiring reader, the span, the current pulse, the area
 and W limits and the drawn-factor checks as the issue asks.
+
+Review of the LIHL issue
+------------------------
+
+The LIHL issue adds the strike and write benches of hg_lihl_1, the guarantee rows, the paper's voltage injection and the planted faults, and teaches the generator to tie a supply terminal in the other row to its own rail. The generator still does not route hg_lihl_1, so its rows are judged on its schematic (doc/generator.rst, doc/strikes.rst). One reviewer with no part in the work read the issue, the plan, the diff from 59c9c27 and every new file, and ran the unit tests of the changed parts (155, then 156 after the tree changed, all passed), the injection tool on all three latches (46 runs) and its own pair searches on the schematic with MP3 removed. It ran no ``signoff`` command, and read the report of the ``signoff run`` that was made on the working tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 52 10 34
+
+   * - #
+     - Finding
+     - Severity
+     - Outcome
+   * - R49
+     - The MP3 entry on the X1-X3 row storing 0 was caught by 0.035 %
+       (18.32 fC against a min of 18.33 fC at slow), inside the 0.75 % step
+       of the search, and the X0-X2 row storing 0 does not catch the fault.
+     - high
+     - The MP3 entries wait for the guarantee rows of hg_lihl_1 (R50). Their
+       effect is in the table below, and the rows they name must leave more
+       margin than the search's step.
+   * - R50
+     - The rows of hg_lihl_1 came from its schematic before its sizing with
+       wiring, and a row may never be lowered.
+     - high
+     - Fixed: hg_lihl_1 has no guarantee rows until that sizing
+       (build:lihl_guarantee_rows). hg_dice_1 keeps its rows, since its
+       sizing ran the two passes that the plan allows.
+   * - R51
+     - No committed run showed the injection with the diode.
+     - medium
+     - Fixed: ``make report-strikes`` writes it into report/strikes.md.
+   * - R52
+     - The diode is a change to the plan's coupling, made after the plain
+       switch upset nothing, and the report did not say so or answer whether
+       the injection accounts for the LIHL's pair upsets.
+     - medium
+     - Fixed: recorded here and in doc/strikes.rst, and the report section
+       lists the cases that upset and says that the plain switch upset no
+       latch.
+   * - R53
+     - report/strikes.md said every figure came from an extracted netlist.
+     - medium
+     - Fixed: ``--schematic hg_lihl_1`` names the schematic.
+   * - R54
+     - The guarantee file named no traceable run.
+     - low
+     - Fixed: ``make guarantee`` wrote it on a commit.
+   * - R55
+     - The coupling fault leaves x1_c2 floating, and its catch at sf rests
+       on the new 0 fC result of a latch that does not hold.
+     - low
+     - Documented in doc/strikes.rst. The catch at typ (about 2 fC) is a
+       fall of the critical charge itself.
+   * - R56
+     - The key of the shared reference left out the model files, the
+       .spiceinit, the deck options and the simulator's version.
+     - low
+     - Fixed, with a test that a changed model file two includes deep
+       searches again.
+   * - R57
+     - The tie of a supply terminal was never drawn or traced.
+     - low
+     - Fixed: a test draws hg_case_tie and traces its metal from both rails,
+       and it fails under the old rail rule. The maze leaves 2 nodes overused
+       at the least width of 5 sites, so the test places it 4 sites wider.
+   * - R58
+     - Stale comments in the Makefile and the cell file, and no guarantee
+       test at an equal value, 0.01 fC under, or 0 fC.
+     - low
+     - Fixed.
+
+The diode. The plan couples the source through a switch closed from the start of the rise to the end of the fall, or through a stated series resistance. Under that coupling the source also pulls the node back to its stored level during the fall, and no latch upset, sg13g2_dlhq_1 included, with the switch alone or with 1 to 100 kohm in series. The plan asks that the kit latch upsets, so a diode after the switch now lets the source pull the node only towards the opposite rail. The reviewer accepted it, since a strike's current also flows one way. Under it sg13g2_dlhq_1 upsets on qint, and both hardened latches recover on every single node and upset on the four neighbouring pairs of the elements that latch, the same pairs whose charges lie near qref, so the paper's injection does not account for the difference from its Table 1.
+
+Effect of MP3 removed on the schematic pair charges of hg_lihl_1, from the fault run of ``signoff run`` on the working tree before the rows were withdrawn, against the rows that the schematic's charges would give:
+
+=========  ======  ==============  ==============  ===============  ===========
+pair       stored  honest, slow    MP3 removed,    row min (fC)     caught
+                   (fC)            least (fC)
+=========  ======  ==============  ==============  ===============  ===========
+X0-X2      1       28.60           23.76 (slow)    27.17            yes, 12.6 %
+X0-X2      0       29.03           27.97 (slow)    27.58            no
+X1-X3      0       19.30           18.32 (slow)    18.33            by 0.035 %
+X1-X3      1       18.88           17.66 (slow)    17.93            yes, 1.5 %
+=========  ======  ==============  ==============  ===============  ===========
+
+The other pairs fall by at most 5.1 % (X0-X3 storing 1), and every single node still recovers at 200 fC.

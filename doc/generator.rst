@@ -24,6 +24,11 @@ Diffusion contacts
 
 Each diffusion carries one contact, on the routing row nearest its rail (0.84 um for an NMOS, 2.94 um for a PMOS) where the diffusion holds it, and otherwise at the height nearest that row. A Metal1 strip covers the contact and the routing node that it touches, and that node is the strip's terminal. A supply strip runs onto its rail, and a signal strip runs towards its rail up to M1.b from it. One contact a side leaves the inner rows free over the widest devices, so wires cross a transmission gate or a driver on the rows at 1.26 um and 2.52 um.
 
+Supply terminals in the other row
+---------------------------------
+
+A supply terminal in the other row, such as the drain of a PMOS on VSS, cannot run onto the rail above it. Its strip stops short of that rail like a signal strip and is routed, as a net of its own (VSS#1 and so on), to the nearest strip on its own rail, which runs onto the rail as usual. Terminals whose nearest strip is the same share one tie. The placement stands every such terminal over a terminal on its rail in the same contact column, so the tie is a vertical wire that crosses no cut, and a cell whose rail has no terminal to stand over fails to place. hg_lihl_1 has eight such terminals, the drains of MP3 and MN3 in its four elements.
+
 Gate lines, straps and gate contacts
 ------------------------------------
 
@@ -72,7 +77,40 @@ Routing schedule
 
 The placements tried are a fixed list of three, each routed with up to three negotiations of at most 300 maze rounds: the placer is asked for at most 5, 5 and 4 nets across any cut. hg_dice_1 routes on the first in about 50 s of one core. The cells and probes of report/generator.md converge within 62 maze rounds, so 300 leaves a margin of almost five, and the 100 rounds of patience cut a refused placement short: a schedule forced to refuse every attempt (capacities 8, 8 and 7) stopped after 112 to 150 rounds an attempt and took 110 s of one core in all. At the schedule's own capacities each placement takes about 40 s, so three refusals would pass the 120 s asked of a latch (signoff/pending, ``build:latch_generator_time``). Each refused placement is cut from the later solves together with its mirror image. When all three are refused, the build fails, and build/place/CELL.json still records the first placement and the figures of every attempt.
 
-The capacity asked was set from placements of hg_dice_1 made with it (one placement each, solves of 10, 3 and 3 s) and routed by the maze of this change. With at most 4 nets across a cut (41 sites) the maze converged in 12 rounds before the area growth was added, and with 5 (35 sites) in 17 rounds with it. With 6 (32 sites) the best of 600 rounds left 3 nodes overused without the area growth, and with it 22 were left after 1500 rounds. With 7 (30 sites) 23 were left at best. Vertical Metal2 at every column let the 6-net placement converge in 468 rounds without the area growth and did not help with it, so vertical Metal2 stays at contact columns. These runs came before the pins' stub clearance was added, and with it the build's own placement at 5 nets routes in the rounds that report/generator.md gives. The generator's figures for the cells and probes are in report/generator.md, which names its run.
+A cell file may give its own schedule in its [layout] table, as a list of one to five capacities, each routed with the same rounds, and the deterministic time of the width solve:
+
+.. code-block:: toml
+
+   [layout]
+   capacity = [6, 6, 5]
+   place_seconds = 60
+
+hg_lihl_1 asks for both, and the generator does not route it yet. Its four elements form a ring, so the two nodes of each element, the middle nodes of its stacks and the node that closes the ring cross most cuts together with d_int and the GATE buffer outputs. Its constructed first placement carries 18 nets across its fullest cut, and CP-SAT found no placement within 5 nets in the 4 s of the other cells. The runs below placed its trial widths (64 fingers) once each and routed the placement with one negotiation of 300 rounds. The first group came before the generator tied the drains of MP3 and MN3 to their own rails, so their route drew those drains on the rail of their row, which LVS refused (Supply terminals in the other row, above). The second group has the ties, with the placement's tie constraint.
+
+========================  =============  =====  =================  ===========================================
+ties                      place_seconds  sites  placement CPU (s)  route
+========================  =============  =====  =================  ===========================================
+none, capacity 5          60             66     424                2 nodes left overused after 120 rounds
+none, capacity 6          10             none   67                 no placement found
+none, capacity 6          20             72     140                routed in 24 s
+none, capacity 6          30             67     194                2 nodes left overused after 220 rounds
+none, capacity 6          60             61     432                routed in 38 s
+none, capacity 7          60             61     372                not tried
+none, capacity 8          60             57     319                144 nodes left overused after 219 rounds
+tied, capacity 5          60             none   not recorded       no placement found
+tied, capacity 6          60             62     387                29 nodes left overused after 150 rounds
+tied, capacity 6 (second  60             58     374                89 nodes left overused after 135 rounds
+placement of the build)
+tied, capacity 6          120            60     not recorded       63 nodes left overused after 189 rounds
+tied, capacity 6, wiring  60, 60 s of    62     not recorded       32 nodes left overused after 236 rounds
+solve of 60 s             wiring
+tied, capacity 6, 4 more  60             66     not recorded       59 nodes left overused after 300 rounds
+sites
+tied, capacity 6, 8 more  60             70     not recorded       114 nodes left overused after 251 rounds
+sites
+========================  =============  =====  =================  ===========================================
+
+These runs were made on the working tree with the schedule patched in scripts that are not kept, and the CPU of the later ones, which ran several at once, was not recorded. Routing the tied placements with the ties kept to Metal2 across the band, so that they bar no gate contact, left 35, 53 and 85 nodes overused on the first 62-site placement and the two wider ones, and that restriction was dropped. On the first tied placement the overused nodes lay around the transmission gate TG2, where d_int, X2 and the GATE buffer outputs of TG2 meet, and around element C2 and its ties. Each tie is a vertical wire in its contact column, which bars the Metal1 band of both neighbouring gate columns or, in Metal2, every Metal2 row across three columns, and the cut count does not see it. The cell file keeps capacity [6, 6, 5] and 60 deterministic seconds, which give the placements above, and hg_lihl_1 is not in the Makefile's cells.
 
 Drawing
 -------

@@ -206,3 +206,5 @@ LIHL
 ~~~~
 
 hg_lihl_1 carries the choice of the sweep of 604380c, which had no wiring (report/sizing.md at that commit). It gave storage 1, gate 2 and driver 2 (transmission gates 3.00 / 6.00 um) with W = 999 ps, a slowest write of 799 ps at ss, -40 C, writing 1, and a least pair charge of 10.98 fC. The LIHL point with 12.00 fC (storage 1, gate 3, driver 2) wrote in 99 of 100 mismatch samples at fs, -40 C, and every point with a storage factor of 1.4 failed to write a 1 at ss, -40 C within 2000 ps. hg_lihl_1 joins the sweep with its wiring once it is drawn and extracted.
+
+The generator places hg_lihl_1 at these widths but does not route it yet (doc/generator.rst), so the sweep has no drawn cell to fit its wiring on. Until the cell is drawn, its strike and write rows are judged on the schematic by ``signoff run`` and its guarantee rows come from the schematic (doc/strikes.rst).

@@ -21,7 +21,7 @@ Storage levels are those of a stored 1 (a stored 0 inverts them), and gate level
 Searches
 --------
 
-Each search first runs Q = 0, which must recover, and then 200 fC. A strike that the latch survives at 200 fC is reported at 200 fC, flagged, and not searched further, so it costs two runs. Otherwise the critical charge is the least charge found to upset in 10 bisection steps on a logarithmic scale between 0.1 and 200 fC, which resolves it to 0.75 %.
+Each search first runs Q = 0 and then 200 fC. A latch that does not keep its value with no strike at all is given a critical charge of 0 fC, which fails every row that reads it, while the kit latch of the reference must keep it, or the bench stops. A strike that the latch survives at 200 fC is reported at 200 fC, flagged, and not searched further, so it costs two runs. Otherwise the critical charge is the least charge found to upset in 10 bisection steps on a logarithmic scale between 0.1 and 200 fC, which resolves it to 0.75 %.
 
 ==============  ========================================================  ===============
 search          struck                                                    per stored value
@@ -33,6 +33,8 @@ reference       qint and qint_b of sg13g2_dlhq_1                          2
 ==============  ========================================================  ===============
 
 qref is the least critical charge of the reference searches. No node of the kit latch upsetting at 200 fC stops the bench, and qref is confirmed by a run at 0.9 times its value, which must recover, and one at 1.1 times, which must upset. A pair recovers when its critical charge is above qref.
+
+The benches of both latches run at the same corner at once and need the same reference, so it is searched once per corner. The first bench to ask holds a lock on build/strike_reference/KEY.lock while it searches and writes KEY.json, and the other reads that record. KEY is a digest of the corner's header, the kit latch's netlist, the bench's own source and its supply, judging time and tolerance, so a change to any of them searches again. strike.json records whether the bench searched the reference or read it (reference_shared).
 
 Figures
 -------
@@ -50,7 +52,24 @@ gate_qcrit_NODE_sV_fC       critical charge of a GATE buffer node, D at the othe
 gate_qcrit_min_fC           least of the gate-node charges
 ==========================  ====================================================================
 
-The locked rows dice_qcrit (at least 100 fC) and dice_pair (at least 1, printed only) and the project row dice_gate_qcrit (at least 100 fC) read these figures at every corner of the configuration: typ, slow, and the skewed corners sf and fs at 1.08 V and 125 C that the write bench brought in.
+The locked rows dice_qcrit and lihl_qcrit (at least 100 fC) and dice_pair and lihl_pair (at least 1, printed only) and the project rows dice_gate_qcrit and lihl_gate_qcrit (at least 100 fC) read these figures at every corner of the configuration: typ, slow, and the skewed corners sf and fs at 1.08 V and 125 C that the write bench brought in.
+
+Guarantee rows
+--------------
+
+signoff/hullguard.guarantee.toml, which signoff/hullguard.toml includes, holds one row for every pair and stored value of hg_dice_1 (dice_guarantee_x0_x2_s1 and so on). Its min is the lowest pair charge over the four corners less 5 %, rounded down to 0.01 fC, and it is the charge that the datasheet promises. ``make guarantee`` writes the file with ``tools/guarantee.py`` from the records of ``make report-strikes``. The tool raises a row and refuses to lower one, so a rerun on weaker figures fails and leaves the file as it was. A pair that recovers at 200 fC everywhere is guaranteed 190 fC, a bound from the search's top charge. hg_lihl_1 gets its rows after its sizing with the wiring of its layout, because rows taken now from its schematic could never be lowered, and the resizing of hg_dice_1 cost about 8 % of its pair margin.
+
+Planted faults
+--------------
+
+tests/faults/x1_c2_coupling_cut.patch cuts the gates of MP1, MP2 and MN3 of element C2 from X1 and leaves them on a net of their own, x1_c2, which nothing drives. Its voltage is whatever the operating point of ngspice settles on, and at sf it leaves hg_lihl_1 unable to keep a 1 with no strike at all (0 fC), while at typ its least single charge falls from 200 fC to about 2 fC. The fault must fail lihl_qcrit/schematic. tests/faults/mp3_removed.patch removes MP3 from all four elements. It waits for the guarantee rows of hg_lihl_1 that it must fail, and its effect on the pairs of the schematic is recorded in doc/design_review.rst.
+
+The paper's injection
+---------------------
+
+``tools/injection.py`` runs the upset model of section 3.3 of the LIHL paper beside the charge strikes, at the typical corner, on every single node and pair of both latches and on qint and qint_b of sg13g2_dlhq_1. A voltage source leaves the node's stored level at the instant of the charge strikes, reaches the opposite rail after 20 ps and is back after another 100 ps (the paper's 0.9 V peak at 0.9 V, scaled to the supply). It reaches the node through an ngspice switch (10 ohm on, 1e12 ohm off) that is closed only from the start of the rise to the end of the fall, and a diode (is = 1e-12 A, emission coefficient 0.005) that lets it pull the node towards the opposite rail and never back. The judge is the strike bench's. The tool fails when no single node of sg13g2_dlhq_1 upsets, because such an injection measures nothing.
+
+Without the diode the source also pulls the node back to its stored level during the fall, and then even the unhardened kit latch recovers: qint_b rose only to 0.75 V before it returned. No node of any latch upset with the switch alone or with 1, 3, 10, 20, 30, 50 or 100 kohm in series, where the series resistance also keeps the node from reaching the peak. These runs were made on the working tree (``tools/injection.py --two-way`` and ``--series``) and are not kept.
 
 Cost
 ----

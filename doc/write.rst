@@ -39,3 +39,5 @@ Rows
 ----
 
 The rows dice_write and dice_write_mismatch in signoff/hullguard.toml ask for written = 1. dice_write runs at the corners slow (ss), sf and fs, all at 1.08 V, each at -40 C and 125 C, which are the twelve write points of the sizing sweep. The typical corner is left out because the latch writes there several times faster than W. dice_write_mismatch runs 30 mismatch samples at fs, -40 C, where hg_dice_1 has its slowest skewed write in the sizing sweep (report/sizing.md).
+
+lihl_write and lihl_write_mismatch ask the same of hg_lihl_1 with the W of its cell file, 999 ps from the sweep of 604380c, which had no wiring. Its mismatch samples run at fs, -40 C, where the mismatch trials of that sweep ran. hg_lihl_1 has no layout yet, so ``signoff run`` judges both rows on its schematic (lihl_write/schematic and lihl_write_mismatch/schematic), and both main rows are on signoff/pending.

@@ -1,9 +1,12 @@
 import argparse
+import fcntl
+import hashlib
 import itertools
 import json
 import math
 import os
 import re
+import subprocess
 import sys
 import threading
 from dataclasses import dataclass
@@ -11,7 +14,7 @@ from pathlib import Path
 
 from .char.bench import gather
 from .char.measure import integral, sample
-from .char.spice import OPTIONS, CharError, Counter, Deck, bench_environment, load_toml, run
+from .char.spice import OPTIONS, CharError, Counter, Deck, bench_environment, kit_dir, load_toml, run
 
 NS = 1e-9
 FC = 1e-15
@@ -191,14 +194,17 @@ class Critical:
     runs: int
 
 
-def critical(upsets, what="strike"):
+def critical(upsets, what="strike", held=True):
     """Least charge that upsets, from a probe of the charge in fC.
 
-    No charge must recover. A strike that recovers at the top charge is reported there and not
-    searched. Otherwise the charge is bisected on a log scale between LOW_FC and TOP_FC.
+    A strike that recovers at the top charge is reported there and not searched. Otherwise the
+    charge is bisected on a log scale between LOW_FC and TOP_FC. A latch that loses its value with
+    no charge has a critical charge of 0 fC, unless it must hold (held), as the reference latch must.
     """
     if upsets(0.0):
-        raise StrikeError(f"{what}: upset with no charge")
+        if held:
+            raise StrikeError(f"{what}: upset with no charge")
+        return Critical(0.0, False, 1)
     if not upsets(TOP_FC):
         return Critical(TOP_FC, True, 2)
     low, high = LOW_FC, TOP_FC
@@ -239,8 +245,77 @@ def reference(bench, kit):
     return qref, found
 
 
-def strike_figures(bench, latch, kit):
-    qref, kit_found = reference(bench, kit)
+INCLUDED = re.compile(r"^\s*\.(?:lib|include)\s+\"?([^\s\"]+)", re.IGNORECASE | re.MULTILINE)
+
+
+def included_files(path, seen=None):
+    """The file and every model file that it names through .lib or .include, however deep."""
+    seen = set() if seen is None else seen
+    path = Path(path).resolve()
+    if path in seen or not path.is_file():
+        return seen
+    seen.add(path)
+    for name in INCLUDED.findall(path.read_text(errors="replace")):
+        included_files(path.parent / name, seen)
+    return seen
+
+
+def reference_key(bench, kit):
+    """Digest of everything that the reference searches depend on: the corner's header and the
+    model files it names, the kit latch's netlist, the kit's .spiceinit, the simulator's version,
+    the deck options and this bench's own code."""
+    digest = hashlib.sha256()
+    files = sorted(included_files(bench.header)) + [Path(kit.netlist), Path(__file__)]
+    try:
+        spiceinit = kit_dir() / "libs.tech" / "ngspice" / ".spiceinit"
+    except CharError as error:
+        raise StrikeError(str(error)) from None
+    for path in files + [spiceinit]:
+        digest.update(str(path).encode())
+        digest.update(path.read_bytes())
+    try:
+        version = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=60).stdout
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise StrikeError(f"ngspice --version: {error}") from None
+    digest.update(version.encode())
+    digest.update(repr((OPTIONS, bench.vdd, bench.judge, bench.tolerance, sorted(kit.storage.items()))).encode())
+    return digest.hexdigest()[:20]
+
+
+def shared_reference(bench, kit, store):
+    """The reference of the corner, searched once for every latch bench that asks for it.
+
+    The benches of both latches run at the same corner at once, so the first one searches
+    while it holds a lock, and the other waits for its record.
+    """
+    store = Path(store)
+    store.mkdir(parents=True, exist_ok=True)
+    key = reference_key(bench, kit)
+    record = store / f"{key}.json"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if record.exists():
+            try:
+                kept = json.loads(record.read_text())
+                found = {(node, int(stored)): Critical(charge, bool(top), 0)
+                         for node, stored, charge, top in kept["found"]}
+                return kept["qref"], found, True
+            except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+                raise StrikeError(f"{record}: garbled reference record ({error})") from None
+        qref, found = reference(bench, kit)
+        rows = [[node, stored, result.charge, result.top] for (node, stored), result in found.items()]
+        partial = record.with_suffix(".part")
+        partial.write_text(json.dumps({"qref": qref, "found": rows}) + "\n")
+        partial.rename(record)
+        return qref, found, False
+
+
+def strike_figures(bench, latch, kit, store=None):
+    if store is None:
+        qref, kit_found = reference(bench, kit)
+        shared = False
+    else:
+        qref, kit_found, shared = shared_reference(bench, kit, store)
     nodes = list(latch.storage)
     jobs = {}
     for node in nodes:
@@ -256,7 +331,7 @@ def strike_figures(bench, latch, kit):
     def search(kind, names, stored, struck):
         tag = f"{kind}/{'_'.join(name.lower() for name in names)}_s{stored}"
         return critical(lambda charge: bench.upset(latch, stored, struck, charge, f"{tag}/{charge:.4g}"),
-                        f"{latch.name} {kind} {' '.join(names)} storing {stored}")
+                        f"{latch.name} {kind} {' '.join(names)} storing {stored}", held=False)
 
     results = dict(zip(jobs, gather([(lambda key=key, struck=struck: search(*key, struck))
                                      for key, struck in jobs.items()])))
@@ -278,7 +353,7 @@ def strike_figures(bench, latch, kit):
     if gates:
         figures["gate_qcrit_min_fC"] = least(gates)[1]
     kit_figures = {f"{node}_s{stored}_fC": result.charge for (node, stored), result in kit_found.items()}
-    return figures, flags, kit_figures
+    return figures, flags, kit_figures, shared
 
 
 def read_cell_file(path):
@@ -301,6 +376,8 @@ def main(argv=None):
     parser.add_argument("--kit", required=True, help=f"netlist of {KIT_LATCH} from signoff extract")
     parser.add_argument("--cells-dir", default="cells")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--reference-store", default="build/strike_reference",
+                        help="folder of the kit reference records shared by the latch benches")
     arguments = parser.parse_args(argv)
 
     try:
@@ -314,13 +391,13 @@ def main(argv=None):
 
         counter = Counter()
         bench = Bench(header, vdd, folder / "runs", counter, threading.BoundedSemaphore(max(arguments.jobs, 1)))
-        figures, flags, kit_figures = strike_figures(bench, latch, kit)
+        figures, flags, kit_figures, shared = strike_figures(bench, latch, kit, arguments.reference_store)
     except StrikeError as error:
         print(f"hullguard.strike: {error}", file=sys.stderr)
         return 1
 
     record = {"cell": latch.name, "corner": os.environ.get("SIGNOFF_CORNER", ""), "figures": figures,
-              "top": flags, "kit": kit_figures, "runs": counter.runs, "cpu_s": round(counter.cpu, 1)}
+              "top": flags, "kit": kit_figures, "reference_shared": shared, "runs": counter.runs, "cpu_s": round(counter.cpu, 1)}
     (folder / "strike.json").write_text(json.dumps(record, indent=1) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -13,7 +13,8 @@ from hullguard.layout.template import Template
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SPREAD = ROOT / "tests" / "fixtures" / "hg_dice_1_spread" / "hg_dice_1.json"
-SUPPLIES = {"VDD", "VSS"}
+RAILS = {"p": "VDD", "n": "VSS"}
+SUPPLIES = set(RAILS.values())
 
 
 @pytest.fixture(scope="module")
@@ -81,7 +82,7 @@ def test_peak_of_nothing_fails():
 
 def test_nets_one_past_the_slots_are_refused(bus_cell, template):
     placement = bus_placement(bus_cell, template, bus(slots(template) + 1))
-    build_grid(placement, template, SUPPLIES)
+    build_grid(placement, template, RAILS)
 
     assert peak(crossing(placement, SUPPLIES))[1] == 9
     with pytest.raises(PlaceError, match="9 nets cross the cut at x = .* over the 8 routing slots"):
@@ -90,7 +91,7 @@ def test_nets_one_past_the_slots_are_refused(bus_cell, template):
 
 def test_nets_at_the_slots_fit(bus_cell, template):
     placement = bus_placement(bus_cell, template, bus(slots(template)))
-    build_grid(placement, template, SUPPLIES)
+    build_grid(placement, template, RAILS)
 
     assert check_capacity(placement, template, SUPPLIES)[1] == 8
 

@@ -65,7 +65,7 @@ def test_fill_snaps_to_5nm():
 def test_delay_cell_gds_has_pin_labels(template, tmp_path):
     cell = read_cell(ROOT / "cells" / "hg_dly2_1", "hg_dly2_1")
     placement = place(cell, template)
-    grid = build_grid(placement, template, {cell.power, cell.ground})
+    grid = build_grid(placement, template, {"p": cell.power, "n": cell.ground})
     wiring = route(grid, cell, template)
     path = tmp_path / "hg_dly2_1.gds"
 
@@ -81,3 +81,48 @@ def test_delay_cell_gds_has_pin_labels(template, tmp_path):
     assert set(labels) == {"A", "X", "VDD", "VSS"}
     for name, point in labels.items():
         assert pins.interacting(db.Region(db.Box(point, point).enlarged(1))).count() >= 1, name
+
+
+# a supply terminal in the other row, drawn and traced through the metal
+
+def traced(layout, layers, seed):
+    """Metal1 and Metal2 of the net that touches the seed box, through Via1."""
+    top = layout.top_cell()
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*layers[name]))).merged()
+
+    metal1, metal2, via1 = region("metal1"), region("metal2"), region("via1")
+    net1 = metal1.interacting(db.Region(seed))
+    net2 = db.Region()
+    while True:
+        vias = via1.interacting(net1)
+        grown2 = metal2.interacting(vias)
+        grown1 = metal1.interacting(via1.interacting(grown2)) + net1
+        if grown1.merged().area() == net1.merged().area() and grown2.merged().area() == net2.merged().area():
+            return net1.merged(), net2.merged(), region("cont")
+        net1, net2 = grown1.merged(), grown2
+
+
+def test_supply_terminal_in_the_other_row_reaches_its_own_rail(tmp_path, template):
+    cell = read_cell(ROOT / "tests" / "cases" / "hg_case_tie", "hg_case_tie")
+    # four sites more than the least, since the five-site placements leave the maze nodes overused
+    placement = place(cell, template, capacity=5, limit=2.0, wider=4)
+    grid = build_grid(placement, template, {"p": cell.power, "n": cell.ground})
+    wiring = route(grid, cell, template, iterations=300)
+    path = tmp_path / "hg_case_tie.gds"
+    draw(cell, placement, grid, wiring, template, path)
+    layout = db.Layout()
+    layout.read(str(path))
+    width = placement.sites * template.site
+    middle = template.height // 2
+
+    vss, _, contacts = traced(layout, template.layers, db.Box(0, template.vss_y - 10, width, template.vss_y + 10))
+    vdd, _, _ = traced(layout, template.layers, db.Box(0, template.vdd_y - 10, width, template.vdd_y + 10))
+    upper = db.Region(db.Box(0, middle, width, template.vdd_y - template.rail_width))
+    lower = db.Region(db.Box(0, template.vss_y + template.rail_width, width, middle))
+
+    # the drain of XP3 in the PMOS row is on VSS, and the drain of XN3 in the NMOS row on VDD
+    assert not (contacts & upper & vss).is_empty()
+    assert not (contacts & lower & vdd).is_empty()
+    assert (vss & vdd).is_empty()

@@ -22,7 +22,7 @@ def template():
 def delay(template):
     cell = read_cell(ROOT / "cells" / "hg_dly2_1", "hg_dly2_1")
     placement = place(cell, template)
-    return cell, build_grid(placement, template, {cell.power, cell.ground})
+    return cell, build_grid(placement, template, {"p": cell.power, "n": cell.ground})
 
 
 @pytest.fixture(scope="module")
@@ -178,7 +178,7 @@ def test_contacts_closer_than_cntb(template):
     starts = {"XP0": 0, "XN0": 0, "XP1": 1, "XN1": 1}
     flips = {"XP0": False, "XN0": False, "XP1": True, "XN1": True}
     placement = make_placement(cell.name, fingers(cell, template), template, starts, flips)
-    grid = build_grid(placement, template, {cell.power, cell.ground})
+    grid = build_grid(placement, template, {"p": cell.power, "n": cell.ground})
     graph = build_graph(grid, cell, template)
 
     # the strap's contact beside a contact on either line would break Cnt.b

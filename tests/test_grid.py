@@ -9,7 +9,7 @@ from hullguard.layout.template import Template
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SUPPLIES = {"VDD", "VSS"}
+RAILS = {"p": "VDD", "n": "VSS"}
 
 
 @pytest.fixture(scope="module")
@@ -21,7 +21,7 @@ def placed(name, template, starts, flips=None):
     cell = read_cell(CASES / name, name)
     devices = fingers(cell, template)
     flips = flips or {d.name: False for d in devices}
-    return build_grid(make_placement(name, devices, template, starts, flips), template, SUPPLIES)
+    return build_grid(make_placement(name, devices, template, starts, flips), template, RAILS)
 
 
 def test_neighbouring_lines_of_one_net_are_strapped(template):
@@ -85,3 +85,46 @@ def test_split_case_places_in_one_column(template):
     # two split columns need two gate columns where same-net sharing needs them too
     assert placement.sites == placement.bound
     assert len(placement.slots) == 2
+
+
+# a supply terminal in the other row
+
+def test_supply_terminal_in_the_other_row_stands_over_its_rail(template):
+    cell = read_cell(CASES / "hg_case_tie", "hg_case_tie")
+    placement = place(cell, template, limit=2.0)
+    grid = build_grid(placement, template, RAILS)
+
+    ties = {strip.net: [] for strip in grid.strips if strip.net in grid.ties}
+    for strip in grid.strips:
+        if strip.net in grid.ties:
+            ties[strip.net].append(strip)
+    assert sorted(grid.ties.values()) == ["VDD", "VSS"]
+    for tie, strips in ties.items():
+        rail = grid.ties[tie]
+        own = "p" if rail == "VDD" else "n"
+        anchor = [strip for strip in strips if strip.kind == own]
+        foreign = [strip for strip in strips if strip.kind != own]
+        assert len(anchor) == 1 and anchor[0].to_rail
+        assert foreign and not any(strip.to_rail for strip in foreign)
+        # the placement puts the foreign contact over the anchor, so the tie crosses no cut
+        assert all(strip.column == anchor[0].column for strip in foreign)
+
+
+def test_supply_terminal_is_tied_to_the_nearest_strip_on_its_rail(template):
+    # the charging devices two slots to the right of the inverter, whose supply contacts are at column 0
+    grid = placed("hg_case_tie", template, {"XP1": 0, "XN1": 0, "XP3": 2, "XN3": 2})
+
+    assert grid.ties == {"VDD#1": "VDD", "VSS#1": "VSS"}
+    by_net = {}
+    for strip in grid.strips:
+        by_net.setdefault(strip.net, []).append((strip.kind, strip.column, strip.to_rail))
+    assert sorted(by_net["VSS#1"]) == [("n", 0, True), ("p", 6, False)]
+    assert sorted(by_net["VDD#1"]) == [("n", 6, False), ("p", 0, True)]
+
+
+def test_supply_terminal_with_no_device_on_its_rail_fails(template):
+    from hullguard.layout.place import PlaceError
+
+    cell = read_cell(CASES / "hg_case_tie_alone", "hg_case_tie_alone")
+    with pytest.raises(PlaceError, match="XP3 has its drain on VSS"):
+        place(cell, template, limit=2.0)

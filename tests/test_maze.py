@@ -20,7 +20,7 @@ def template():
 @pytest.fixture(scope="module")
 def graph(template):
     cell = read_cell(ROOT / "cells" / "hg_dly2_1", "hg_dly2_1")
-    grid = build_grid(place(cell, template), template, {cell.power, cell.ground})
+    grid = build_grid(place(cell, template), template, {"p": cell.power, "n": cell.ground})
     return build_graph(grid, cell, template)
 
 

@@ -95,3 +95,39 @@ def test_pair_not_of_two_nets_fails(name, pair):
 
     assert f"{name}.toml" in str(caught.value)
     assert pair in str(caught.value)
+
+
+# own routing schedule
+
+def copy_with_layout(tmp_path, lines):
+    folder = tmp_path / "hg_case_inv3"
+    folder.mkdir()
+    for source in (CASES / "hg_case_inv3").iterdir():
+        (folder / source.name).write_text(source.read_text())
+    config = folder / "hg_case_inv3.toml"
+    config.write_text(config.read_text().replace("[layout]\n", "[layout]\n" + "\n".join(lines) + "\n"))
+    return read_cell(folder, "hg_case_inv3")
+
+
+def test_cell_without_own_schedule_takes_the_generator_one():
+    from hullguard.layout.__main__ import PLACE_TIMES, SCHEDULE, place_times, schedule
+
+    cell = read_case("hg_case_inv3")
+    assert schedule(cell) == SCHEDULE
+    assert place_times(cell) == PLACE_TIMES
+
+
+def test_own_schedule_is_read(tmp_path):
+    from hullguard.layout.__main__ import PLACE_TIMES, SCHEDULE, place_times, schedule
+
+    cell = copy_with_layout(tmp_path, ["capacity = [6, 5]", "place_seconds = 60"])
+    assert schedule(cell) == ((6, SCHEDULE[0][1]), (5, SCHEDULE[0][1]))
+    assert place_times(cell) == (60.0,) + PLACE_TIMES[1:]
+
+
+@pytest.mark.parametrize("line", ["capacity = []", "capacity = [6, 6, 6, 6, 6, 6]", "capacity = [0]",
+                                  "capacity = [6.5]", "capacity = 6", "capacity = [true]",
+                                  "place_seconds = 0", "place_seconds = 601", "place_seconds = \"60\""])
+def test_garbled_own_schedule_fails(tmp_path, line):
+    with pytest.raises(NetlistError, match="capacity|place_seconds"):
+        copy_with_layout(tmp_path, [line])

@@ -35,7 +35,7 @@ def delay_route(delay, template):
 
 
 def grid_of(cell, placement, template):
-    return build_grid(placement, template, {cell.power, cell.ground})
+    return build_grid(placement, template, {"p": cell.power, "n": cell.ground})
 
 
 def layout(*words):

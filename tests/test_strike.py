@@ -8,7 +8,8 @@ import pytest
 from hullguard import strike
 from hullguard.char.spice import read_waves
 from hullguard.strike import (FALL, KIT_LATCH, KIT_STORAGE, RISE, TOLERANCE, Bench, StrikeError, amplitude,
-                              critical, least, read_latch, recovered, reference)
+                              Critical, critical, least, read_latch, recovered, reference,
+                              shared_reference)
 
 ROOT = Path(__file__).resolve().parent.parent
 DICE = ROOT / "cells" / "hg_dice_1" / "hg_dice_1.spice"
@@ -61,11 +62,81 @@ def test_reference_is_confirmed_below_and_above(bench):
     assert bench.upset(kit, 1, ["qint"], 1.1 * qref, "check_above")
 
 
+# reference shared by the benches of both latches at one corner
+
+def counted_reference(monkeypatch):
+    calls = []
+
+    def searched(bench, kit):
+        calls.append(bench.header)
+        return 9.5, {("qint", 1): Critical(9.5, False, 12), ("qint_b", 0): Critical(200.0, True, 2)}
+
+    monkeypatch.setattr(strike, "reference", searched)
+    return calls
+
+
+def test_reference_is_searched_once_per_corner(bench, tmp_path, monkeypatch):
+    calls = counted_reference(monkeypatch)
+    kit = read_latch(KIT_LATCH, kit_netlist(), KIT_STORAGE)
+    first = shared_reference(bench, kit, tmp_path / "store")
+    second = shared_reference(bench, kit, tmp_path / "store")
+    assert len(calls) == 1
+    assert first[2] is False and second[2] is True
+    assert second[0] == 9.5 and second[1][("qint_b", 0)].top
+
+
+def test_another_corner_searches_again(bench, tmp_path, monkeypatch):
+    calls = counted_reference(monkeypatch)
+    kit = read_latch(KIT_LATCH, kit_netlist(), KIT_STORAGE)
+    shared_reference(bench, kit, tmp_path / "store")
+    slow = tmp_path / "slow.spice"
+    slow.write_text(bench.header.read_text().replace("mos_tt", "mos_ss"))
+    bench.header = slow
+    shared_reference(bench, kit, tmp_path / "store")
+    assert len(calls) == 2
+
+
+def test_changed_model_file_searches_again(bench, tmp_path, monkeypatch):
+    calls = counted_reference(monkeypatch)
+    kit = read_latch(KIT_LATCH, kit_netlist(), KIT_STORAGE)
+    models = tmp_path / "models"
+    models.mkdir()
+    (models / "inner.lib").write_text("* inner models\n")
+    (models / "outer.lib").write_text(".include inner.lib\n")
+    bench.header.write_text(bench.header.read_text() + f".lib {models / 'outer.lib'} mos_tt\n")
+    shared_reference(bench, kit, tmp_path / "store")
+    shared_reference(bench, kit, tmp_path / "store")
+    (models / "inner.lib").write_text("* inner models, changed\n")
+    shared_reference(bench, kit, tmp_path / "store")
+    assert len(calls) == 2
+
+
+def test_garbled_reference_record_fails(bench, tmp_path, monkeypatch):
+    counted_reference(monkeypatch)
+    kit = read_latch(KIT_LATCH, kit_netlist(), KIT_STORAGE)
+    shared_reference(bench, kit, tmp_path / "store")
+    record = next((tmp_path / "store").glob("*.json"))
+    record.write_text('{"qref": 9.5, "found": [["qint", 1]]}\n')
+    with pytest.raises(StrikeError, match="garbled"):
+        shared_reference(bench, kit, tmp_path / "store")
+
+
 # searches and picks
 
-def test_search_that_upsets_with_no_charge_fails():
+def test_reference_search_that_upsets_with_no_charge_fails():
     with pytest.raises(StrikeError, match="no charge"):
         critical(lambda charge: True)
+
+
+def test_latch_that_upsets_with_no_charge_has_no_critical_charge():
+    calls = []
+
+    def upsets(charge):
+        calls.append(charge)
+        return True
+
+    found = critical(upsets, held=False)
+    assert found.charge == 0.0 and not found.top and calls == [0.0]
 
 
 def test_search_that_recovers_at_the_top_takes_two_runs():

@@ -23,7 +23,7 @@ from latch_bench import Point, Target
 
 from hullguard.char.bench import gather
 from hullguard.char.spice import Counter, load_corners
-from hullguard.layout.__main__ import PLACE_TIMES, SCHEDULE
+from hullguard.layout.__main__ import place_times, schedule
 from hullguard.layout.__main__ import build as build_cell
 from hullguard.layout.grid import GridError
 from hullguard.layout.lef import LefError
@@ -288,8 +288,8 @@ def layout_of(cell_dir, cell):
             routed = True
         except (RouteError, PlaceError):
             # a later attempt's placement can fail as well as its route
-            capacity = min(SCHEDULE[0][0], slots(template))
-            placement = place(layout, template, capacity=capacity, times=PLACE_TIMES)
+            capacity = min(schedule(layout)[0][0], slots(template))
+            placement = place(layout, template, capacity=capacity, times=place_times(layout))
             routed = False
     except (NetlistError, PlaceError, GridError, LefError, RouteError) as error:
         raise SizingError(f"{cell_dir}: {error}")

@@ -22,6 +22,19 @@ DIRECTIONS = {"input": ("INPUT", "SIGNAL"), "output": ("OUTPUT", "SIGNAL"),
               "power": ("INOUT", "POWER"), "ground": ("INOUT", "GROUND")}
 
 
+def schedule(cell):
+    """Placements tried in turn: the cell file may ask for other capacities, each with the same rounds."""
+    if cell.capacities is None:
+        return SCHEDULE
+    return tuple((capacity, SCHEDULE[0][1]) for capacity in cell.capacities)
+
+
+def place_times(cell):
+    if cell.place_seconds is None:
+        return PLACE_TIMES
+    return (cell.place_seconds,) + PLACE_TIMES[1:]
+
+
 def build(name, cells="cells", out="build", lef=None, template_path=None):
     template = Template(template_path) if template_path else Template()
     cell = read_cell(Path(cells) / name, name)
@@ -31,12 +44,13 @@ def build(name, cells="cells", out="build", lef=None, template_path=None):
     attempts = []
     first = None
     try:
-        for attempt, (capacity, iterations) in enumerate(SCHEDULE, 1):
-            placement = place(cell, template, cuts=cuts, capacity=min(capacity, slots(template)), times=PLACE_TIMES)
+        for attempt, (capacity, iterations) in enumerate(schedule(cell), 1):
+            placement = place(cell, template, cuts=cuts, capacity=min(capacity, slots(template)),
+                              times=place_times(cell))
             placement.attempt = attempt
             first = first or placement
             check_capacity(placement, template, {cell.power, cell.ground})
-            grid = build_grid(placement, template, {cell.power, cell.ground})
+            grid = build_grid(placement, template, {"p": cell.power, "n": cell.ground})
             attempts.append({"sites": placement.sites, "capacity": placement.capacity,
                              "peak_crossing": peak(placement.crossing)[1], "place_cpu_s": round(placement.seconds, 2),
                              "routed": False, "route_cpu_s": 0.0})
@@ -53,7 +67,7 @@ def build(name, cells="cells", out="build", lef=None, template_path=None):
                 print(reason, file=sys.stderr, flush=True)
                 cuts.extend(no_good(placement))
         else:
-            raise RouteError(f"{name}: no route for {len(SCHEDULE)} placements: " + "; ".join(tried))
+            raise RouteError(f"{name}: no route for {len(schedule(cell))} placements: " + "; ".join(tried))
     except RouteError as error:
         # the first placement is recorded, so the report can show how far the cell got
         if first is not None:

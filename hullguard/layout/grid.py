@@ -67,6 +67,7 @@ class Grid:
     activ: list = field(default_factory=list)
     contacts: list = field(default_factory=list)
     straps: list = field(default_factory=list)
+    ties: dict = field(default_factory=dict)
 
     @property
     def xs(self):
@@ -86,7 +87,8 @@ def contact_rows(template, kind, low, high):
     return [min(max(row, first), last)]
 
 
-def build_grid(placement, template, supplies=()):
+def build_grid(placement, template, rails):
+    """rails: the supply net of each row's rail, {"p": power, "n": ground}."""
     rule = template.rule
     devices = placement.devices
     width = placement.sites * template.site
@@ -148,13 +150,15 @@ def build_grid(placement, template, supplies=()):
         if owned:
             bottom = min(bottom, ys[owned[0]] - template.wire // 2)
             top = max(top, ys[owned[-1]] + template.wire // 2)
-        to_rail = net in supplies
+        to_rail = net == rails[kind]
         if kind == "n":
             bottom = template.vss_y if to_rail else template.vss_y + template.rail_width // 2 + rule["M1.b"]
         else:
             top = template.vdd_y if to_rail else template.vdd_y - template.rail_width // 2 - rule["M1.b"]
         owned = [t for t in metal1 if ys[t] + template.wire // 2 > bottom and ys[t] - template.wire // 2 < top]
         grid.strips.append(Strip(net, kind, column, found, bottom, top, owned, to_rail))
+
+    _tie_across(grid, rails, name)
 
     # gate lines
     for column, members in sorted(slots.items()):
@@ -183,6 +187,29 @@ def build_grid(placement, template, supplies=()):
     _join(grid, template)
     _places(grid, template, name)
     return grid
+
+
+def _tie_across(grid, rails, name):
+    """A supply terminal in the other row (a PMOS source or drain on the ground net, say) becomes a
+    routed net together with the nearest strip that runs onto that supply's rail. Terminals that share
+    their nearest strip share the net."""
+    for kind, rail in rails.items():
+        foreign = [strip for strip in grid.strips if strip.kind != kind and strip.net == rail]
+        if not foreign:
+            continue
+        anchors = [strip for strip in grid.strips if strip.kind == kind and strip.net == rail and strip.rows]
+        if not anchors:
+            raise GridError(f"{name}: {rail} has terminals in both rows and no strip on its rail to tie them to")
+        groups = {}
+        for strip in foreign:
+            anchor = min(anchors, key=lambda other: (abs(other.column - strip.column), other.column))
+            groups.setdefault(anchor.column, (anchor, []))[1].append(strip)
+        for number, column in enumerate(sorted(groups), 1):
+            anchor, members = groups[column]
+            tie = f"{rail}#{number}"
+            for strip in [anchor] + members:
+                strip.net = tie
+            grid.ties[tie] = rail
 
 
 def middle_row(template):

@@ -42,6 +42,8 @@ class Cell:
     pairs: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     info: dict = field(default_factory=dict)
+    capacities: tuple = None
+    place_seconds: float = None
 
     @property
     def nets(self):
@@ -176,6 +178,21 @@ def read_cell(folder, name=None):
         if net not in nets:
             raise NetlistError(f"{config_path}: label {net} is not a net of the schematic")
         cell.labels.append(net)
+
+    # a cell's own routing schedule and placement time
+    capacities = layout.get("capacity")
+    if capacities is not None:
+        if (not isinstance(capacities, list) or not 1 <= len(capacities) <= 5
+                or any(isinstance(value, bool) or not isinstance(value, int) or value < 1 for value in capacities)):
+            raise NetlistError(f"{config_path}: capacity must list one to five positive whole numbers of nets, "
+                               f"not {capacities!r}")
+        cell.capacities = tuple(capacities)
+    seconds = layout.get("place_seconds")
+    if seconds is not None:
+        if isinstance(seconds, bool) or not isinstance(seconds, (int, float)) or not 0 < seconds <= 600:
+            raise NetlistError(f"{config_path}: place_seconds must be a deterministic time over 0 and at most "
+                               f"600 s, not {seconds!r}")
+        cell.place_seconds = float(seconds)
 
     for device in devices:
         wanted = power[0] if device.kind == "p" else ground[0]

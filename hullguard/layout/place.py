@@ -186,7 +186,7 @@ def pair_terms(devices, pairs, d_min, geometry):
 
 class Model:
     def __init__(self, devices, template, pairs=(), d_min=0, cuts=(), limit_steps=None, supplies=(), capacity=None,
-                 bound_steps=0):
+                 bound_steps=0, rails=None):
         self.devices = devices
         self.template = template
         geometry = self.geometry = Geometry(template)
@@ -315,6 +315,25 @@ class Model:
         for (i, j), same in self.same.items():
             self.aligned.append(same)
 
+        # a supply terminal in the other row stands over a terminal on that supply's rail, so that
+        # the wire that ties it there crosses no cut
+        for kind, rail in (rails or {}).items():
+            anchors = [(i, terminal) for i in rows[kind] for terminal in ("drain", "source")
+                       if getattr(devices[i], terminal) == rail]
+            for i in rows["n" if kind == "p" else "p"]:
+                for terminal in ("drain", "source"):
+                    if getattr(devices[i], terminal) != rail:
+                        continue
+                    if not anchors:
+                        raise PlaceError(f"{devices[i].name} has its {terminal} on {rail}, and no device on the "
+                                         f"{rail} rail can take it")
+                    below = []
+                    for j, other in anchors:
+                        over = model.NewBoolVar(f"v_{devices[i].name}_{terminal}_{devices[j].name}_{other}")
+                        model.Add(self.contact(i, terminal) == self.contact(j, other)).OnlyEnforceIf(over)
+                        below.append(over)
+                    model.AddBoolOr(below)
+
         # lattice columns spanned by every signal net, from its terminals: the gate line
         # and the contact on each side of a device, as its flip puts them
         spread = []
@@ -330,10 +349,7 @@ class Model:
                     if d.drain == d.source:
                         columns.append(2 * start[i])
                         continue
-                    # drain on the right unless flipped
-                    right = 2 * d.span if terminal == "drain" else 0
-                    left = 2 * d.span - right
-                    columns.append(2 * start[i] + right + (left - right) * flip[i])
+                    columns.append(self.contact(i, terminal))
             if len(columns) < 2:
                 continue
             low = model.NewIntVar(0, 2 * span, f"l_{net}")
@@ -364,6 +380,13 @@ class Model:
                 literals.append(same.Not())
                 literals.append(flip[i] if not cut["flip"][d.name] else flip[i].Not())
             model.AddBoolOr(literals)
+
+    def contact(self, index, terminal):
+        """Lattice column of a device's drain or source contact, the drain on the right unless flipped."""
+        device = self.devices[index]
+        right = 2 * device.span if terminal == "drain" else 0
+        left = 2 * device.span - right
+        return 2 * self.start[index] + right + (left - right) * self.flip[index]
 
     def crowding(self):
         """Gate lines of different nets in neighbouring slots, which crowd the gate contacts."""
@@ -448,7 +471,8 @@ def place(cell, template, d_min=D_MIN, limit=None, seed=SEED, cuts=(), pairs=Non
     limit_steps = hint[2] if hint else None
 
     def model():
-        return Model(devices, template, pairs, d_min, cuts, limit_steps, supplies, capacity, columns)
+        return Model(devices, template, pairs, d_min, cuts, limit_steps, supplies, capacity, columns,
+                     rails={"p": cell.power, "n": cell.ground})
 
     first = model()
     if hint:
