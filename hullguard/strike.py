@@ -265,14 +265,16 @@ def reference_key(bench, kit):
     model files it names, the kit latch's netlist, the kit's .spiceinit, the simulator's version,
     the deck options and this bench's own code."""
     digest = hashlib.sha256()
-    files = sorted(included_files(bench.header)) + [Path(kit.netlist), Path(__file__)]
+    header = Path(bench.header).resolve()
+    models = sorted(included_files(header) - {header})
     try:
         spiceinit = kit_dir() / "libs.tech" / "ngspice" / ".spiceinit"
     except CharError as error:
         raise StrikeError(str(error)) from None
-    for path in files + [spiceinit]:
-        digest.update(str(path).encode())
-        digest.update(path.read_bytes())
+
+    # contents only, since each bench has its header in a folder of its own
+    for path in [header] + models + [Path(kit.netlist), Path(__file__), spiceinit]:
+        digest.update(hashlib.sha256(path.read_bytes()).digest())
     try:
         version = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=60).stdout
     except (OSError, subprocess.TimeoutExpired) as error:

@@ -96,6 +96,18 @@ def test_another_corner_searches_again(bench, tmp_path, monkeypatch):
     assert len(calls) == 2
 
 
+def test_benches_with_their_own_header_files_share_the_search(bench, tmp_path, monkeypatch):
+    calls = counted_reference(monkeypatch)
+    kit = read_latch(KIT_LATCH, kit_netlist(), KIT_STORAGE)
+    shared_reference(bench, kit, tmp_path / "store")
+    other = tmp_path / "lihl" / "header.spice"
+    other.parent.mkdir()
+    other.write_text(bench.header.read_text())
+    bench.header = other
+    assert shared_reference(bench, kit, tmp_path / "store")[2] is True
+    assert len(calls) == 1
+
+
 def test_changed_model_file_searches_again(bench, tmp_path, monkeypatch):
     calls = counted_reference(monkeypatch)
     kit = read_latch(KIT_LATCH, kit_netlist(), KIT_STORAGE)
