@@ -202,7 +202,7 @@ def test_latch_that_does_not_hold_gives_no_guarantee(tmp_path, capsys):
 def test_rerun_raises_a_row_and_keeps_the_others(tmp_path, capsys):
     code, output, out = run(tmp_path, capsys, *both(tmp_path, record("typ"), record("slow")))
     assert code == 0, output.err
-    kept = '[[spec]]\n# kept by hand\nname = "dice_other"\nfigure = "strike_hg_dice_1.qref_fC"\nmin = 1\n'
+    kept = '[[spec]]\n# added outside the tool\nname = "dice_other"\nfigure = "strike_hg_dice_1.qref_fC"\nmin = 1\n'
     out.write_text(out.read_text() + "\n" + kept)
 
     code, output, out = run(tmp_path, capsys, *both(tmp_path, record("typ", charge=40.0), record("slow", charge=40.0)))

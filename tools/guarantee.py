@@ -147,20 +147,13 @@ def table(generated):
 
 
 def parse(items, corners):
-    paths = {}
-    for item in items:
-        label, separator, path = item.partition("=")
-        cell, colon, corner = label.partition(":")
-        if not separator or not colon or not cell or not corner or not path:
-            raise ReportError(f"'{item}' is not CELL:CORNER=PATH")
+    paths, _ = strike_report.parse(items)
+    for cell, by_corner in paths.items():
         if cell not in PREFIX:
             raise ReportError(f"{cell}: no row prefix for this cell (known: {', '.join(PREFIX)})")
-        if corner not in corners:
-            raise ReportError(f"'{item}': {corner} is not one of the corners ({', '.join(corners)})")
-        if corner in paths.setdefault(cell, {}):
-            raise ReportError(f"{cell}:{corner} given twice")
-        paths[cell][corner] = path
-    for cell, by_corner in paths.items():
+        other = [corner for corner in by_corner if corner not in corners]
+        if other:
+            raise ReportError(f"{cell}: {', '.join(other)} is not one of the corners ({', '.join(corners)})")
         missing = [corner for corner in corners if corner not in by_corner]
         if missing:
             raise ReportError(f"{cell}: no record given for {', '.join(missing)}")

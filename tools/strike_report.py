@@ -212,9 +212,9 @@ def kit_table(records, corners, kit_name):
     if not keys:
         raise ReportError(f"the records hold no figures of {kit_name}")
     lines = [f"## {kit_name}", "",
-             "The latch benches share one reference search per corner. Its figures were checked to agree between "
-             "the records of each corner and are printed once. The last column names the bench that ran the "
-             "search. Records of older runs do not say.", "",
+             "The latch benches share one reference search per corner. This report stops when its figures differ "
+             "between the records of a corner, and prints them once. The last column names the bench that ran "
+             "the search. Records of older runs do not say.", "",
              "| corner | " + " | ".join(f"{key.removesuffix('_fC')} (fC)" for key in keys) +
              " | reference searched by |",
              "|" + "---|" * (len(keys) + 2)]
