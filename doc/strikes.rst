@@ -69,7 +69,7 @@ The paper's injection
 
 ``tools/injection.py`` runs the upset model of section 3.3 of the LIHL paper beside the charge strikes, at the typical corner, on every single node and pair of both latches and on qint and qint_b of sg13g2_dlhq_1. A voltage source leaves the node's stored level at the instant of the charge strikes, reaches the opposite rail after 20 ps and is back after another 100 ps (the paper's 0.9 V peak at 0.9 V, scaled to the supply). It reaches the node through an ngspice switch (10 ohm on, 1e12 ohm off) that is closed only from the start of the rise to the end of the fall, and a diode (is = 1e-12 A, emission coefficient 0.005) that lets it pull the node towards the opposite rail and never back. The judge is the strike bench's. The tool fails when no single node of sg13g2_dlhq_1 upsets, because such an injection measures nothing.
 
-In the run of ``make report-strikes`` on 0a15154 (report/strikes.md), sg13g2_dlhq_1 upsets when qint is forced, alone or with qint_b, and recovers when qint_b alone is forced. hg_dice_1 and hg_lihl_1 (its schematic) recover on every single node and upset on the same four neighbouring pairs, X0-X1 and X2-X3 storing 0 and X0-X3 and X1-X2 storing 1, the pairs of the elements that latch, whose charges lie near qref. The paper's own upset model therefore does not account for the difference from its Table 1: the reconstruction of the LIHL loses the same pairs under the injection as under the charge strikes.
+In the run of ``make report-strikes`` on cd24759 (report/strikes.md), sg13g2_dlhq_1 upsets when qint is forced, alone or with qint_b, and recovers when qint_b alone is forced. hg_dice_1 and hg_lihl_1 (its schematic) recover on every single node and upset on the same four neighbouring pairs, X0-X1 and X2-X3 storing 0 and X0-X3 and X1-X2 storing 1, the pairs of the elements that latch, whose charges lie near qref. The paper's own upset model therefore does not account for the difference from its Table 1: the reconstruction of the LIHL loses the same pairs under the injection as under the charge strikes.
 
 Without the diode the source also pulls the node back to its stored level during the fall, and then even the unhardened kit latch recovers: qint_b rose only to 0.75 V before it returned. No node of any latch upset with the switch alone or with 1, 3, 10, 20, 30, 50 or 100 kohm in series, where the series resistance also keeps the node from reaching the peak. These runs were made on the working tree (``tools/injection.py --two-way`` and ``--series``) and are not kept.
 
