@@ -10,6 +10,8 @@ typ      tt       1.20 V  25 C         hullguard_typ_1p20V_25C
 slow     ss       1.08 V  125 C        hullguard_slow_1p08V_125C
 =======  =======  ======  ===========  ===========================
 
+The slow library does not bound the GATE width below 125 C. hg_dice_1 writes slowest at -40 C, where a 1 needs 291.8 ps of GATE high at ss, 1.08 V against the 221.9 ps of the slow library, so GATE pulses below 125 C must be at least the range width W of the cell file (Write bench).
+
 The corners are read from signoff/hullguard.limits.toml. Each deck loads the ``mos_tt`` or ``mos_ss`` section of the kit's cornerMOSlv.lib.
 
 Simulation
@@ -48,7 +50,7 @@ Each cycle of a constraint run first writes the old value through a GATE pulse o
 
 The first point of each table has no neighbour. It is found from a guess by steps that double until the result changes, followed by bisection, 10 runs in all. The two points next to it are found in the same way from its value, because one neighbour shows no trend, and a bracket guessed from it left the next points of the row too far off for 4 runs. Every other point starts from a bracket taken from its neighbours, which are extrapolated along the first row or column, or combined as a bilinear guess inside the table. The bracket is at least 50 ps wide. Its ends are tried first, it moves outward with doubling steps while an end gives the wrong result, and bisection uses what is left of 4 runs. A search that finds no change within its runs stops the characterisation with an error. The four searches of a grid point (setup and hold, D rising and falling) share each run, and the points of one anti-diagonal of the table run in parallel.
 
-Note that setup and hold are measured on the same kind of cycle, with the stored value as the only criterion, so the setup of an edge is close to minus its hold and the window between them is the resolution of the search. The arcs check of ``signoff run`` simulates each constraint 5 % on the safe side, where the cell must work, and 30 % short of it, where it must fail.
+Note that setup and hold are measured on the same kind of cycle, with the stored value as the only criterion, so the setup of an edge is close to minus its hold and the window between them is the resolution of the search. The D-Q arcs hold for D that arrives well before the setup. D that arrives at the setup is stored but reaches Q much later than the arc gives, so a path that borrows time through the latch must keep its own margin ahead of the setup. The arcs check of ``signoff run`` simulates each constraint 5 % on the safe side, where the cell must work, and 30 % short of it, where it must fail.
 
 Verilog
 -------
